@@ -1,0 +1,30 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix.
+
+## Bias: narrow PMOS diode gave less source-gate voltage, not more
+A quarter-width pfet_01v8 diode at a quarter of the current was meant to sit 0.3 V below vbp and bias standard PMOS cascodes. It came out 0.01 to 0.08 V above vbp at every corner, because the narrow device has a lower threshold and the long devices stay in weak inversion, where a sixfold current density adds only about 50 mV. A wide-swing stack did no better. The cascodes of the source pair are now pfet_01v8_lvt, whose lower threshold leaves the pfet_01v8 mirror 0.34 to 0.5 V of source-drain voltage with vbpc near vbp (plain ngspice operating points at tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C).
+
+## Bias: nfet_01v8 W=0.42 L=20 fails the model check at ss
+ngspice stopped with "Pclm is not positive" for that size in the ss section. The cascode bias stack uses W=1 L=4 over W=0.5 L=16 instead.
+
+## Reference: first C2 locked 7% fast
+With C2 at 31 x 31 um the open-loop detector (v_c − v_r against a forced clock, tt 27 C) crossed zero at 1.07 MHz, because R1 − R2 came out at 483 kΩ rather than the planned 500 kΩ once the heads and unit lengths were fixed by the drift cancellation. C2 and the C3 units went to 32 x 32 um.
+
+## Sequencer: kit flip-flops changed state with no clock edge
+In the transistor-level sequencer runs, a dfrtp_1 toggle flop flipped within one long time step after a quiet stretch, so clk came out at the ring frequency and bias_hi rose again after it had fallen. The cause is ngspice's time-step control at the default truncation tolerance with reltol=1e-4, not the circuit: a maximum step of 0.5 ns or trtol=1 each removed it. Every simulation now runs with trtol=1 (the [spice] options of the sign-off configuration).
+
+## OTA: input pair bootstrapped through R1 and R2 at power-up
+With the supply ramped from zero, v_r and v_c sat 40 to 70 mV high for about 80 us and the loop ran far from lock after reset release. The OTA's sink bias node carries about 800 um² of gate and is charged by 27 nA, and the 1680 um² lvt input pair, whose well rides on the tail, pushes displacement current of 40 to 100 nA into R1 and R2 while its tail and well settle. The DC operating point is right. A tenfold tail current while hold made the tail overshoot and settle no faster, so it was taken out again. The benches now start from the operating point with reset asserted, as after a long reset, and a separate run holds reset for 200 us from power-up. The slow bias start-up stays open in the pending list.
+
+## Ring: no start from the operating point
+Started from its DC operating point, the five-stage ring stays at its metastable mid-rail point, and a symmetric supply step does not move it. The ring now has an NMOS that holds its first node low while hold is asserted, so it starts from a defined state at reset release.
+
+## Top-level runs too slow for CI
+The first whole-circuit clock run took 12.5 minutes for 110 us, with reltol=1e-4 and the default sparse solver, so the pvt bench alone would have needed most of an hour on eight cores. A 10 us slice ran in 43 s as it was, 35 s with KLU and 12.5 s with KLU at ngspice's default reltol of 1e-3. The open-loop detector output moved by 0.11 mV (about 0.07% of frequency) between the two tolerances. Runs now use the default reltol and trtol=1, and the whole-circuit benches also use KLU.
+
+## Loop: crossover too high for the switched-node pole
+With the OTA's first tail (pfet 2/8, 72 nA, gm 0.69 uS), C1 of 4.1 pF and a VCO gain of 4.7 MHz/V, the loop crossed at about 20 kHz at typical and 28 kHz slow, against the 32 kHz pole of v_sc and about 24 degrees of lag inside the OTA, leaving roughly 35 degrees. The tail went to pfet 2/16 (gm 0.36 uS at typical, ota bench), which puts the crossover near 10 kHz. A narrower tail (1/8) cut gm by only 13%, because the narrow device has a lower threshold.
+
+## OTA bench: KLU stopped the transient
+With KLU as the solver the ota bench aborted with "Timestep too small" at 1 ns. KLU is therefore set only in the fixture of the whole-circuit benches, not in the sign-off options.
