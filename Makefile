@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/groundclock.toml
 
-.PHONY: all netlists clock test pytest signoff pending wake-powerup clean
+.PHONY: all netlists clock test pytest signoff pending wake-powerup chop-mismatch clean
 
 all: netlists logic
 
@@ -42,6 +42,9 @@ pending:
 # RECORDED RUNS
 wake-powerup: all
 	signoff sim $(CONFIG) wake_powerup --corner typical
+
+chop-mismatch: all
+	signoff sim $(CONFIG) chop_mm --corner typical
 
 clean:
 	rm -rf build

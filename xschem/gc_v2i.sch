@@ -76,11 +76,11 @@ C {devices/lab_pin.sym} 1620 270 0 0 {name=l40 lab=vm}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l41 lab=vm}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l42 lab=vm2}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l43 lab=vss}
-T {two long devices set v_mid} 1640 240 0 0 0.2 0.2 {}
+T {four long devices in series set v_mid} 1640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M16 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l44 lab=vm2}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l45 lab=vm}
-C {devices/lab_pin.sym} 2020 330 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=l46 lab=vm3}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l47 lab=vss}
 T {W=0.5, W=0.42 has no valid bin at ss} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M15 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -95,3 +95,14 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l53 lab=ibias}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l55 lab=vss}
 T {follower sink, about 10 nA} 440 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M19 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l200 lab=vm3}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l201 lab=vm}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l202 lab=vm4}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M20 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l204 lab=vm4}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l205 lab=vm}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l206 lab=vss}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l207 lab=vss}
+T {lower part of the v_mid stack} 840 540 0 0 0.2 0.2 {}

@@ -21,10 +21,16 @@ With the supply ramped from zero, v_r and v_c sat 40 to 70 mV high for about 80 
 Started from its DC operating point, the five-stage ring stays at its metastable mid-rail point, and a symmetric supply step does not move it. The ring now has an NMOS that holds its first node low while hold is asserted, so it starts from a defined state at reset release.
 
 ## Top-level runs too slow for CI
-The first whole-circuit clock run took 12.5 minutes for 110 us, with reltol=1e-4 and the default sparse solver, so the pvt bench alone would have needed most of an hour on eight cores. A 10 us slice ran in 43 s as it was, 35 s with KLU and 12.5 s with KLU at ngspice's default reltol of 1e-3. The open-loop detector output moved by 0.11 mV (about 0.07% of frequency) between the two tolerances. Runs now use the default reltol and trtol=1, and the whole-circuit benches also use KLU.
+The first whole-circuit clock run took 12.5 minutes for 110 us with reltol=1e-4 and the default sparse solver. A 10 us slice ran in 43 s as it was, 35 s with KLU and 12.5 s with KLU at ngspice's default reltol of 1e-3, and the open-loop detector moved by only 0.07% of frequency between the two tolerances. The looser tolerance was tried in the whole circuit and broke the sequencer: in a reduced deck (bias, V-to-I, ring and sequencer, 30 us) the counter made wrong increments at reltol=1e-3 with a 5 ns, 3 ns or even 2 ns maximum step, and none at reltol=1e-4 with a 5 ns step, with or without KLU. Runs keep reltol=1e-4 (the sign-off options), and the whole-circuit benches add KLU.
 
 ## Loop: crossover too high for the switched-node pole
 With the OTA's first tail (pfet 2/8, 72 nA, gm 0.69 uS), C1 of 4.1 pF and a VCO gain of 4.7 MHz/V, the loop crossed at about 20 kHz at typical and 28 kHz slow, against the 32 kHz pole of v_sc and about 24 degrees of lag inside the OTA, leaving roughly 35 degrees. The tail went to pfet 2/16 (gm 0.36 uS at typical, ota bench), which puts the crossover near 10 kHz. A narrower tail (1/8) cut gm by only 13%, because the narrow device has a lower threshold.
 
 ## OTA bench: KLU stopped the transient
 With KLU as the solver the ota bench aborted with "Timestep too small" at 1 ns. KLU is therefore set only in the fixture of the whole-circuit benches, not in the sign-off options.
+
+## Sequencer: flops loaded D during a rejected time step
+Even with trtol=1, the counter in the whole-circuit run counted wrong: ready rose after about 45 ring cycles and bias_hi never fell. The flops' clocks were clean, but a flop output took its D value within one accepted step while its clock was still, always where the step collapsed just before a ring edge. A reduced deck (bias, V-to-I, ring and sequencer at a fixed v_ctrl, 30 us) counted right at typical with a 5 ns maximum step, but the whole circuit at typical and the reduced deck at the slow corner still failed with it. Our reading is that ngspice retries a rejected step without restoring the flops' internal nodes, and that their 2 fC swing lies below the default chgtol of 1e-14 C, so the time-step control misses it; this was inferred from the data, not traced inside ngspice. With chgtol=1e-15 the reduced deck counted right at the slow corner with the usual 20 ns maximum step, at 1.65 times the run time; reltol=1e-3 failed with any step tried. Every simulation now runs with reltol=1e-4, trtol=1 and chgtol=1e-15.
+
+## V-to-I: v_mid 75 mV below the lock point
+The first v_mid replica sat at 0.725 V at typical while the loop locks near 0.80 V, so every release started the ring at about 0.6 MHz. Two more long NMOS devices in the replica stack put v_mid at 0.800 V at typical (lock 0.803 V); at slow and fast it stays 50 to 60 mV from the lock point, because the replica moves the other way with process and temperature.
