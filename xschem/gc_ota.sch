@@ -35,18 +35,18 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=tail}
 T {well on the common source} 780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MSREF L=20 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MSREF L=20 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l13 lab=nbias}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l16 lab=vdd}
-T {25 nA into the sink diode} -20 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MSD1 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 nA into the sink diode: four times the sinks' density would hold nbias, and a slow nbias drifts the offset} -20 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MSD1 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l17 lab=nbias}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l19 lab=nd1}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l20 lab=vss}
-T {sink diode, eight in series} -20 530 0 0 0.2 0.2 {}
+T {sink diode, eight in series, four times wider than a sink column so nbias settles in under 20 us} -20 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=MSP1 L=20 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l21 lab=fold_p}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l22 lab=nbias}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 820 450 0 1 {name=l25 lab=fold_n}
 C {devices/lab_pin.sym} 780 480 0 0 {name=l26 lab=nbias}
 C {devices/lab_pin.sym} 820 510 0 1 {name=l27 lab=sn1}
 C {devices/lab_pin.sym} 820 480 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MSD2 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MSD2 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l29 lab=nd1}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l30 lab=nbias}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l31 lab=nd2}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 820 690 0 1 {name=l37 lab=sn1}
 C {devices/lab_pin.sym} 780 720 0 0 {name=l38 lab=nbias}
 C {devices/lab_pin.sym} 820 750 0 1 {name=l39 lab=sn2}
 C {devices/lab_pin.sym} 820 720 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSD3 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSD3 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l41 lab=nd2}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l42 lab=nbias}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l43 lab=nd3}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 820 930 0 1 {name=l49 lab=sn2}
 C {devices/lab_pin.sym} 780 960 0 0 {name=l50 lab=nbias}
 C {devices/lab_pin.sym} 820 990 0 1 {name=l51 lab=sn3}
 C {devices/lab_pin.sym} 820 960 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MSD4 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MSD4 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l53 lab=nd3}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l54 lab=nbias}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l55 lab=nd4}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 820 1170 0 1 {name=l61 lab=sn3}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l62 lab=nbias}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l63 lab=sn4}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MSD5 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MSD5 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l65 lab=nd4}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l66 lab=nbias}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l67 lab=nd5}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 820 1410 0 1 {name=l73 lab=sn4}
 C {devices/lab_pin.sym} 780 1440 0 0 {name=l74 lab=nbias}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l75 lab=sn5}
 C {devices/lab_pin.sym} 820 1440 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=MSD6 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=MSD6 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1650 0 1 {name=l77 lab=nd5}
 C {devices/lab_pin.sym} -20 1680 0 0 {name=l78 lab=nbias}
 C {devices/lab_pin.sym} 20 1710 0 1 {name=l79 lab=nd6}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 820 1650 0 1 {name=l85 lab=sn5}
 C {devices/lab_pin.sym} 780 1680 0 0 {name=l86 lab=nbias}
 C {devices/lab_pin.sym} 820 1710 0 1 {name=l87 lab=sn6}
 C {devices/lab_pin.sym} 820 1680 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=MSD7 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=MSD7 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1890 0 1 {name=l89 lab=nd6}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l90 lab=nbias}
 C {devices/lab_pin.sym} 20 1950 0 1 {name=l91 lab=nd7}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 820 1890 0 1 {name=l97 lab=sn6}
 C {devices/lab_pin.sym} 780 1920 0 0 {name=l98 lab=nbias}
 C {devices/lab_pin.sym} 820 1950 0 1 {name=l99 lab=sn7}
 C {devices/lab_pin.sym} 820 1920 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2160 0 0 {name=MSD8 L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2160 0 0 {name=MSD8 L=20 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l101 lab=nd7}
 C {devices/lab_pin.sym} -20 2160 0 0 {name=l102 lab=nbias}
 C {devices/lab_pin.sym} 20 2190 0 1 {name=l103 lab=vss}
