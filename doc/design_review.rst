@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A standard-threshold PMOS input pair leaves the tail no headroom at 1.62 V, ss, 0 C.
      - Serious
      - pfet_01v8_lvt input pair with its well on the common source and a single tail device.
-     - ota bench prints tail_vds_v; 0.775 V at the slow corner (need 0.3 V or more).
+     - ota bench prints tail_vds_v; 0.808 V at the slow corner (need 0.3 V or more), from `signoff sim` of the ota bench on the schematic.
    * - S4
      - C3 and C1 wind up while reset is held, and the clock overshoots on release.
      - Serious
