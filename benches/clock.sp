@@ -13,7 +13,7 @@ ic2 0 rc_c2 pwl(0 0 1u 0 1.001u 100n 11u 100n 11.001u 0)
 rc2 rc_c2 0 1t
 
 .control
-tran 2n 110u 0 20n
+tran 2n 100u 0 20n
 meas tran r1_v avg v(rc_r1) from=2u to=20u
 meas tran r2_v avg v(rc_r2) from=2u to=20u
 let r1_ohm = r1_v/100n
@@ -21,7 +21,7 @@ let r2_ohm = r2_v/100n
 meas tran c2_v1 find v(rc_c2) at=2u
 meas tran c2_v2 find v(rc_c2) at=10u
 let c2_f = 100n*8u/(c2_v2 - c2_v1)
-meas tran idd_a avg i(vsup) from=80u to=110u
+meas tran idd_a avg i(vsup) from=75u to=100u
 let idd_ua = -idd_a*1e6
 print idd_ua
 echo "r1 = $&r1_ohm" > rc.txt

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The transistor corner moves poly width (sw_polycd), and the subtraction R1 − R2 magnifies it, so narrow resistors lock beyond the VCO's range at ss with low passives.
      - Serious
      - R1 is res_high_po 1.41 um wide and R2 res_generic_po 1 um wide, ten and thirteen units, with R2/R1 set for zero first-order drift from the kit's models.
-     - clock bench rc_error at every corner in CI. The crossings (ss with low passives, ff with high) are not yet run; open.
+     - clock bench rc_error at every corner: +1.10% typical, −0.09% slow, +4.48% fast (signoff sim, schematic, 75 to 100 us). The crossings (ss with low passives, ff with high) are not yet run; open.
    * - S2
      - The OTA nulls the mean of v_sc, while C2 removes charge at its end-of-p1 value, so the plain 1/((R1 − R2) C2) misses by 0.4 to 0.6 %.
      - Serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - C3 and C1 wind up while reset is held, and the clock overshoots on release.
      - Serious
      - While hold, v_sc is preset to a tap of R1 at (R1 − R2)/2 from vss and C1 to v_mid, a replica of the lock v_ctrl.
-     - Every top-level run starts from the operating point with reset asserted, which is the end state of an arbitrarily long reset; wake row at every corner; wake_powerup run (supply ramped from zero, reset held 200 us) as ``make wake-powerup``.
+     - Every top-level run starts from the operating point with reset asserted, which is the end state of an arbitrarily long reset; wake row at every corner (84.9 us at slow, signoff sim). The wake_powerup run (supply ramped from zero, reset held 200 us, ``make wake-powerup``) was not run in this session; open.
    * - S5
      - The loop gain moves by more than two between corners, and a gm boost at start-up cuts the phase margin.
      - Serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - No run has mismatched sources, so broken chopping would pass every row.
      - Serious
      - A full-circuit run with a fixed source mismatch in both signs.
-     - Not built; open.
+     - benches/chop_mismatch.sp (3% on source A, both signs, against the matched run) as ``make chop-mismatch``; not run in this session and not in CI; open.
    * - R2-2
      - The loop can latch at maximum frequency if clk outruns the non-overlap gaps.
      - Serious

@@ -34,7 +34,23 @@ The design is carried over from a 0.18 um circuit at 0.77 V (Xiao et al., "Desig
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim` runs of this session on the schematic (transistor-level leaves, the sequencer as kit cells, estimated wire loads); nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high), fast (ff, 1.98 V, 70 C, passives low). The clock figures were averaged over 75 to 100 us, the windows that CI uses, from clock runs of 110 us; the 55 to 75 us pvt windows of CI were not run as such.
+
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| freq_typ | 0.97 to 1.03 MHz | 1.012 MHz | | | clock bench |
+| rc_error | ±5% | +1.10% | −0.09% | +4.48% | clock bench |
+| duty | 45 to 55% | 49.99% | 49.98% | 49.99% | clock bench |
+| idd | 3.0 uA | 2.08 uA | (1.70 uA) | (2.88 uA) | clock bench, 80 to 110 us |
+| lock_ripple | 0.2% | 0.50% (unmet) | 0.84% (unmet) | 1.42% (unmet) | clock bench |
+| supply_dev | ±1% | −1.26% at 1.62 V (unmet) | not finished | not finished | pvt bench, 55 to 90 us |
+| temp_dev | ±2% | −1.12% at 0 C | not finished | not finished | pvt deck at 0 C by plain ngspice, 65 to 90 us |
+| ota_pm | 60 deg | 68.6 / 79.8 | 62.4 / 80.7 | 69.3 / 78.9 | ota bench, normal / wake bias |
+| wake | 100 us | not finished | 84.9 us | 97.2 us | wake bench |
+| logic_bench, logic_reset | 0 | 0, 0 | | | Icarus, RTL and gate netlist |
+| model rows, flow rows | | not built | | | |
+
+The tail device of the OTA keeps 0.81 V at the slow corner (ota bench, tail_vds_v). The VCO reaches clk 2.94 MHz at typical and 4.62 MHz at ss with low passives at v_ctrl = vdd (vco block bench, plain ngspice). The non-overlap gaps are 9.5 to 9.7 ns at 1.62 V and 8.1 to 8.2 ns at 1.98 V (phase block bench, plain ngspice, typical process). What is unmet or not built is in `signoff/pending`.
 
 ## Using it
 
@@ -43,7 +59,7 @@ Two commands set up a fresh machine and run the work. The first simulates the wh
     make clock
     make test
 
-`make test` builds the netlists from the xschem schematics and the sequencer from its RTL, runs the pytest tests and the logic benches, runs `signoff run signoff/groundclock.toml` and prints the open items in `signoff/pending`. CI (`.ci/run`) installs the Python packages and calls `make test`. CI_TIME
+`make test` builds the netlists from the xschem schematics and the sequencer from its RTL, runs the pytest tests and the logic benches, runs `signoff run signoff/groundclock.toml` and prints the open items in `signoff/pending`. CI (`.ci/run`) installs the Python packages and calls `make test`. A whole run of CI was not completed in this session: the first attempt showed that a 130 us whole-circuit run needs about 25 minutes on one core when eight run together, so the runs were shortened and the per-run limit raised. We estimate 90 to 100 minutes on eight cores, far above the 30 minutes aimed at; the time of the first CI of this version is what counts.
 
 The project needs these tools on the machine: ngspice, xschem, Yosys, Icarus Verilog, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff` runs the benches at the three corners and holds each figure to the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, and the design is not signed off.
 

@@ -45,4 +45,8 @@ The design follows the ring ICO of Xiao et al. (Proc. SPIE 12506, section 3) and
 | gc_phase | RC non-overlap delays, make-before-break chop | |
 | gc_seq | divide by two, chop toggle, start-up counter with gated clock | 36 sky130_fd_sc_hd cells |
 
-RESULTS_SECTION
+## Results
+
+At typical (tt, 1.8 V, 27 C) the schematic locks at 1.012 MHz with 49.99% duty and draws 2.08 uA including the 100 nA bias (clock bench, `signoff sim`, averaged from 75 to 100 us after a release at 2 us, current from 80 to 110 us). The lock frequency is 1.10% above 1/((R1 − R2) C2) of the same kit devices, against the 0.4% that k = 1.004 predicts, which leaves about 0.7% for Cp, switch charge and the OTA's offset. At the slow corner it locks at 0.840 MHz, 0.09% below its own RC value, and at the fast corner 4.48% above. The table of every row, with the runs that made each figure, is in the README.
+
+The frequency still drifts by a few tenths of a percent after lock while the OTA's long-channel bias nodes settle, so the spread of chopping-pair frequencies (lock_ripple, 75 to 100 us) is 0.50% at typical, 0.84% at slow and 1.42% at fast against the 0.2% limit. No layout is drawn, so every figure is from the schematic with estimated wire loads, and no plots are included yet.

@@ -34,3 +34,9 @@ Even with trtol=1, the counter in the whole-circuit run counted wrong: ready ros
 
 ## V-to-I: v_mid 75 mV below the lock point
 The first v_mid replica sat at 0.725 V at typical while the loop locks near 0.80 V, so every release started the ring at about 0.6 MHz. Two more long NMOS devices in the replica stack put v_mid at 0.800 V at typical (lock 0.803 V); at slow and fast it stays 50 to 60 mV from the lock point, because the replica moves the other way with process and temperature.
+
+## CI: the first whole run timed out
+The first clean-clone run of `.ci/run` started eight whole-circuit runs at once, and each clock run (130 us) hit the bench's 25-minute limit, so the clock rows could not be judged. The runs were shortened (clock 100 us averaged over 75 to 100 us, pvt 2 × 75 us averaged over 55 to 75 us, wake 130 us) and every whole-circuit bench got a 110-minute limit. The shortened configuration was not run whole in this session.
+
+## pvt bench: the reference run stayed at the row's temperature
+The pvt deck set `option temp=27` before `reset`, and `reset` restored the deck's own temperature, so the reference run of a temperature point ran at that same temperature and dev_pct came out exactly 0 (a 0 C run at typical, checked by hand). The option now follows the reset; a resistor deck confirmed that the second analysis then runs at 27 C.
