@@ -61,7 +61,7 @@ Two commands set up a fresh machine and run the work. The first simulates the wh
 
 `make test` builds the netlists from the xschem schematics and the sequencer from its RTL, runs the pytest tests and the logic benches, runs `signoff run signoff/groundclock.toml` and prints the open items in `signoff/pending`. CI (`.ci/run`) installs the Python packages and calls `make test`. A whole run of CI was not completed in this session: the first attempt showed that a 130 us whole-circuit run needs about 25 minutes on one core when eight run together, so the runs were shortened and the per-run limit raised. We estimate 90 to 100 minutes on eight cores, far above the 30 minutes aimed at; the time of the first CI of this version is what counts.
 
-The project needs these tools on the machine: ngspice, xschem, Yosys, Icarus Verilog, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff` runs the benches at the three corners and holds each figure to the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, and the design is not signed off.
+The Python packages come from PyPI (`python3 -m pip install numpy pytest`, which `.ci/run` does). The project needs these tools on the machine: ngspice, xschem, Yosys, Icarus Verilog, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff` runs the benches at the three corners and holds each figure to the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, and the design is not signed off.
 
 ## Layout of the repository
 
