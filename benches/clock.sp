@@ -13,6 +13,7 @@ ic2 0 rc_c2 pwl(0 0 1u 0 1.001u 100n 11u 100n 11.001u 0)
 rc2 rc_c2 0 1t
 
 .control
+save v(clk) v(rc_r1) v(rc_r2) v(rc_c2) i(vsup)
 tran 2n 100u 0 20n
 meas tran r1_v avg v(rc_r1) from=2u to=20u
 meas tran r2_v avg v(rc_r2) from=2u to=20u

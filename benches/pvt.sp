@@ -4,13 +4,15 @@ groundclock pvt: frequency at the row's supply and temperature against its own 2
 .param vdd=1.8 t_release=2u
 
 .control
-tran 2n 75u 0 20n
+save v(clk)
+tran 2n 65u 0 20n
 wrdata clk.txt v(clk)
 * The reference run: same process and passives, 27 C and 1.8 V.
 alterparam vdd=1.8
 reset
 option temp=27
-tran 2n 75u 0 20n
+save v(clk)
+tran 2n 65u 0 20n
 wrdata clk_ref.txt v(clk)
 .endc
 .end

@@ -6,7 +6,8 @@ from pathlib import Path
 
 R1_UNITS = 10        # res_high_po_1p41, L = R1_LENGTH each, v_r down to vss
 R1_LENGTH = 500
-TAP_UNITS = 2        # v_tap sits this many R1 units above vss, near (R1 - R2) / 2
+HOLD_UNITS = 4       # res_high_po_1p41 like R1, v_tap down to vss, near R1 - R2
+HOLD_LENGTH = 523
 R2_UNITS = 13        # res_generic_po, W = 1, L = R2_LENGTH each, v_c down to v_sc
 R2_LENGTH = 1011
 
@@ -25,13 +26,25 @@ def schematic():
     for unit in range(R1_UNITS):
         x = 100 * unit
         top = "v_r" if unit == R1_UNITS - 1 else f"r1_{unit + 1}"
-        bottom = "vss" if unit == 0 else ("v_tap" if unit == TAP_UNITS else f"r1_{unit}")
-        if unit + 1 == TAP_UNITS:
-            top = "v_tap"
+        bottom = "vss" if unit == 0 else f"r1_{unit}"
         lines.append(f"C {{sky130_fd_pr/res_high_po_1p41.sym}} {x} 0 0 0 {{name=R1_{unit} L={R1_LENGTH} model=res_high_po_1p41 spiceprefix=X mult=1}}")
         for dx, dy, net in ((0, -30, top), (0, 30, bottom), (-20, 0, "vss")):
             count += 1
             lines.append(label(x + dx, dy, net, count))
+
+    # HOLD RESISTOR
+    # While hold is asserted the C2 branch current returns through this string
+    # rather than through a tap of R1, so that v_r keeps its lock value and
+    # v_c matches it at release.
+    for unit in range(HOLD_UNITS):
+        x = 100 * unit
+        top = "v_tap" if unit == HOLD_UNITS - 1 else f"rh_{unit + 1}"
+        bottom = "vss" if unit == 0 else f"rh_{unit}"
+        lines.append(f"C {{sky130_fd_pr/res_high_po_1p41.sym}} {x} 600 0 0 {{name=RH_{unit} L={HOLD_LENGTH} model=res_high_po_1p41 spiceprefix=X mult=1}}")
+        for dx, dy, net in ((0, 570, top), (0, 630, bottom), (-20, 600, "vss")):
+            count += 1
+            lines.append(label(x + dx, dy, net, count))
+
     for unit in range(R2_UNITS):
         x = 100 * unit
         top = "v_c" if unit == R2_UNITS - 1 else f"r2_{unit + 1}"

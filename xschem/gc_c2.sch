@@ -8,7 +8,7 @@ T {SWITCHED CAPACITOR} -400 -560 0 0 0.4 0.4 {}
 T {C2: one 32 x 32 um MIM unit, bottom plate on vss} -100 -560 0 0 0.2 0.2 {}
 T {C3: five C2 units, r = 5 keeps v_sc ripple under 50 mV and the pole near 30 kHz} 300 -560 0 0 0.2 0.2 {}
 T {minimum switches: charge injection stays near 0.1% of C2 V_SC} -100 40 0 0 0.2 0.2 {}
-T {preset to the R1 tap while hold, so the loop starts near lock} 500 40 0 0 0.2 0.2 {}
+T {preset to the hold resistor while hold, so the loop starts near lock} 500 40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=v_sc}
