@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The transistor corner moves poly width (sw_polycd), and the subtraction R1 − R2 magnifies it, so narrow resistors lock beyond the VCO's range at ss with low passives.
      - Serious
      - R1 is res_high_po 1.41 um wide and R2 res_generic_po 1 um wide, ten and thirteen units, with R2/R1 set for zero first-order drift from the kit's models.
-     - clock bench rc_error at every corner: +1.10% typical, −0.09% slow, +4.48% fast (signoff sim, schematic, 75 to 100 us). The crossings (ss with low passives, ff with high) are not yet run; open.
+     - clock bench rc_error at every corner: +1.29% typical, −4.05% slow, +3.50% fast (clean-clone CI run, schematic, 75 to 100 us). The crossings (ss with low passives, ff with high) are not yet run; open.
    * - S2
      - The OTA nulls the mean of v_sc, while C2 removes charge at its end-of-p1 value, so the plain 1/((R1 − R2) C2) misses by 0.4 to 0.6 %.
      - Serious
@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A standard-threshold PMOS input pair leaves the tail no headroom at 1.62 V, ss, 0 C.
      - Serious
      - pfet_01v8_lvt input pair with its well on the common source and a single tail device.
-     - ota bench prints tail_vds_v; 0.808 V at the slow corner (need 0.3 V or more), from `signoff sim` of the ota bench on the schematic.
+     - ota bench prints tail_vds_v; 0.808 V at the slow corner (need 0.3 V or more), from the clean-clone CI run on the schematic.
    * - S4
      - C3 and C1 wind up while reset is held, and the clock overshoots on release.
      - Serious
-     - While hold, v_sc is preset to a tap of R1 at (R1 − R2)/2 from vss and C1 to v_mid, a replica of the lock v_ctrl.
-     - Every top-level run starts from the operating point with reset asserted, which is the end state of an arbitrarily long reset; wake row at every corner (84.9 us at slow, signoff sim). The wake_powerup run (supply ramped from zero, reset held 200 us, ``make wake-powerup``) was not run in this session; open.
+     - While hold, v_sc is preset through its own resistor string equal to R1 − R2, so R1 keeps its lock drop and v_c matches v_r, and C1 is preset to v_mid, a replica of the lock v_ctrl.
+     - Every top-level run starts from the operating point with reset asserted, which is the end state of an arbitrarily long reset; wake row at every corner: 34.3 us typical, 70.0 us fast, and no settled value at slow, where the v_mid preset starts the clock 57% fast (clean-clone CI run); open. The wake_powerup run (supply ramped from zero, reset held 200 us, ``make wake-powerup``) was not run in this session; open.
    * - S5
      - The loop gain moves by more than two between corners, and a gm boost at start-up cuts the phase margin.
      - Serious
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R2-2
      - The loop can latch at maximum frequency if clk outruns the non-overlap gaps.
      - Serious
-     - gc_v2i clamps its current so that clk stays under 5 MHz at v_ctrl = vdd; the tap sits at (R1 − R2)/2.
+     - gc_v2i clamps its current so that clk stays under 5 MHz at v_ctrl = vdd; v_sc presets to I·(R1 − R2), about 0.15 V, through the hold resistor.
      - vco block bench: 2.94 MHz typical, 4.62 MHz at ss with low passives (plain ngspice runs). A recovery run from the ceiling is not built; open.
    * - R2-3
      - Sign-off can pass without a layout, though the limits apply to the extracted core.

@@ -34,23 +34,24 @@ The design is carried over from a 0.18 um circuit at 0.77 V (Xiao et al., "Desig
 
 ## Results
 
-Figures from `signoff sim` runs of this session on the schematic (transistor-level leaves, the sequencer as kit cells, estimated wire loads); nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high), fast (ff, 1.98 V, 70 C, passives low). The clock figures were averaged over 75 to 100 us, the windows that CI uses, from clock runs of 110 us; the 55 to 75 us pvt windows of CI were not run as such.
+Every figure below comes from one clean-clone run of `.ci/run` in this session, on the schematic (transistor-level leaves, the sequencer as kit cells, estimated wire loads); nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high), fast (ff, 1.98 V, 70 C, passives low). Reset is released at 2 us. The clock bench averages chopping pairs over 75 to 100 us, the pvt bench over 50 to 65 us of the row's run and of its own 27 C, 1.8 V run, and the wake bench runs 100 us.
 
-| Row | Limit | Typical | Slow | Fast | Run |
+| Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| freq_typ | 0.97 to 1.03 MHz | 1.012 MHz | | | clock bench |
-| rc_error | ±5% | +1.10% | −0.09% | +4.48% | clock bench |
-| duty | 45 to 55% | 49.99% | 49.98% | 49.99% | clock bench |
-| idd | 3.0 uA | 2.08 uA | (1.70 uA) | (2.88 uA) | clock bench, 80 to 110 us |
-| lock_ripple | 0.2% | 0.50% (unmet) | 0.84% (unmet) | 1.42% (unmet) | clock bench |
-| supply_dev | ±1% | −1.26% at 1.62 V (unmet) | not finished | not finished | pvt bench, 55 to 90 us |
-| temp_dev | ±2% | −1.12% at 0 C | not finished | not finished | pvt deck at 0 C by plain ngspice, 65 to 90 us |
-| ota_pm | 60 deg | 68.6 / 79.8 | 62.4 / 80.7 | 69.3 / 78.9 | ota bench, normal / wake bias |
-| wake | 100 us | not finished | 84.9 us | 97.2 us | wake bench |
+| freq_typ | 0.97 to 1.03 MHz | 1.014 MHz | | | clock |
+| rc_freq_typ (project row) | 0.97 to 1.03 MHz | 1.001 MHz | | | rref |
+| rc_error | ±5% | +1.29% | −4.05% | +3.50% | clock |
+| duty | 45 to 55% | 49.99% | 50.01% | 49.99% | clock |
+| idd | 3.0 uA | 2.08 uA | (1.68 uA) | (2.86 uA) | clock, 75 to 100 us |
+| lock_ripple | 0.2% | 0.32% (unmet) | 2.17% (unmet) | 1.08% (unmet) | clock |
+| supply_dev, 1.62 V / 1.98 V | ±1% | −0.36% / +1.10% (unmet) | −4.16% / +1.29% (unmet) | −1.80% / +1.10% (unmet) | pvt |
+| temp_dev, 0 C / 70 C | ±2% | +0.00% / −0.46% | −0.13% / +0.73% | −0.62% / −0.29% | pvt |
+| ota_pm, normal / wake bias | 60 deg | 68.6 / 79.8 | 62.4 / 80.7 | 69.3 / 78.9 | ota |
+| wake | 100 us | 34.3 us | no value (unmet) | 70.0 us | wake |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus, RTL and gate netlist |
 | model rows, flow rows | | not built | | | |
 
-The tail device of the OTA keeps 0.81 V at the slow corner (ota bench, tail_vds_v). The VCO reaches clk 2.94 MHz at typical and 4.62 MHz at ss with low passives at v_ctrl = vdd (vco block bench, plain ngspice). The non-overlap gaps are 9.5 to 9.7 ns at 1.62 V and 8.1 to 8.2 ns at 1.98 V (phase block bench, plain ngspice, typical process). What is unmet or not built is in `signoff/pending`.
+At slow the v_mid preset starts the clock at 1.32 MHz against a lock near 0.84 MHz, and the frequency is still rising when the wake run ends, so the wake measurement finds no settled value there. The tail device of the OTA keeps 0.81 V at the slow corner (ota bench, tail_vds_v). The VCO reaches clk 2.94 MHz at typical and 4.62 MHz at ss with low passives at v_ctrl = vdd (vco block bench, plain ngspice, an earlier session). The non-overlap gaps are 9.5 to 9.7 ns at 1.62 V and 8.1 to 8.2 ns at 1.98 V (phase block bench, plain ngspice, typical process, an earlier session). What is unmet or not built is in `signoff/pending`.
 
 ## Using it
 
@@ -59,7 +60,7 @@ Two commands set up a fresh machine and run the work. The first simulates the wh
     make clock
     make test
 
-`make test` builds the netlists from the xschem schematics and the sequencer from its RTL, runs the pytest tests and the logic benches, runs `signoff run signoff/groundclock.toml` and prints the open items in `signoff/pending`. CI (`.ci/run`) installs the Python packages and calls `make test`. A whole run of CI was not completed in this session: the first attempt showed that a 130 us whole-circuit run needs about 25 minutes on one core when eight run together, so the runs were shortened and the per-run limit raised. We estimate 90 to 100 minutes on eight cores, far above the 30 minutes aimed at; the time of the first CI of this version is what counts.
+`make test` builds the netlists from the xschem schematics and the sequencer from its RTL, runs the pytest tests and the logic benches, runs `signoff run signoff/groundclock.toml` and prints the open items in `signoff/pending`. CI (`.ci/run`) installs the Python packages and calls `make test`. The sign-off step of a clean-clone run took 4887 s (81 minutes) on eight cores, and the whole of `.ci/run` about 85 minutes, far above the 30 minutes aimed at. Every whole-circuit run needs reltol=1e-4, trtol=1 and chgtol=1e-15 to keep the kit flip-flops from changing state inside long time steps (doc/failures.md), and in our timings eight such runs together went only about 3.4 times as fast as one alone. That run ended in SIGNOFF FAIL only because the wake row at slow, which gives no value, was not yet on the pending list; it is listed now.
 
 The Python packages come from PyPI (`python3 -m pip install numpy pytest`, which `.ci/run` does). The project needs these tools on the machine: ngspice, xschem, Yosys, Icarus Verilog, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff` runs the benches at the three corners and holds each figure to the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, and the design is not signed off.
 
@@ -71,7 +72,7 @@ The Python packages come from PyPI (`python3 -m pip install numpy pytest`, which
 | spice/ | gc_core and groundclock, the levels above the leaves |
 | rtl/ | gc_seq in SystemVerilog |
 | scripts/ | synthesis, the gate-netlist-to-SPICE converter, the resistor-array typist, the logic bench runner |
-| benches/ | top-level benches (clock, pvt, wake, ota) and block benches |
+| benches/ | top-level benches (clock, pvt, wake, ota), the R1, R2 and C2 bench (rref) and block benches |
 | groundclock/ | Python measurements of clock records |
 | tests/ | pytest tests, Icarus benches, test inputs and planted faults |
 | signoff/ | the sign-off configuration, the specification's locked limits and the pending list |

@@ -40,3 +40,15 @@ The first clean-clone run of `.ci/run` started eight whole-circuit runs at once,
 
 ## pvt bench: the reference run stayed at the row's temperature
 The pvt deck set `option temp=27` before `reset`, and `reset` restored the deck's own temperature, so the reference run of a temperature point ran at that same temperature and dev_pct came out exactly 0 (a 0 C run at typical, checked by hand). The option now follows the reset; a resistor deck confirmed that the second analysis then runs at 27 C.
+
+## Preset: the R1 tap lifted v_r by 75 mV in reset
+With v_sc preset to a tap of R1, the C2 branch current returned through the lower part of R1 while hold was asserted, so v_r sat at 0.427 V against 0.351 V on v_c (typical, operating point with reset asserted). At release the OTA saw −75 mV for about 2 us and pulled v_ctrl down by 48 mV, and the clock started 20% low and took 25 us to come back. v_tap is now the top of its own string of four res_high_po units to vss, sized to R1 − R2 (hold_ratio 0.999 in the rref bench at typical), so R1 carries one source only in reset. The same whole-circuit run at typical then started at 0.95 MHz with v_c − v_r at −5.5 mV.
+
+## Loop: slow final approach and an offset while bias_hi
+After the preset fix the typical run (plain ngspice, 100 us) still rose to 1.041 MHz by the end of bias_hi and then fell towards 1.01 MHz with a time constant of about 20 us, so the pair frequencies drift by 0.5% over 75 to 100 us. Two causes were seen. The low-bias loop crosses near 8 kHz, because the v_sc pole (about 32 kHz) and the pole of R1 with the OTA's input pair capacitance (about 29 kHz) limit it. While bias_hi, the loop settles where the 4 us mean of v_c − v_r is about −1.5 mV below its low-bias value, a 3% higher frequency. The static offset of the wake pairs is only 0.18 mV (operating point of the ota bench's gm copy), so the shift is taken to come from the 28 mV ripple on v_c acting on the steep dead-zone pairs; this was inferred from the means, not isolated. With the wake pairs held off the loop is slower still (1.008 MHz only at 42 us). Neither cause is fixed yet; lock_ripple stays open in the pending list.
+
+## Sequencer: the flip-flop failure reproduced outside the loop
+A lone dfrtp_1 toggle flop behind the clkinvlp_2 and clkinv_1 input pair, driven by an ideal clock with 50 ns edges, toggled 57 to 104 times for 58 clock edges at tt with reltol=1e-3 or 1e-4, with or without trtol=1, chgtol=1e-15 or junction areas added to the cell, and toggled correctly only with a 0.1 ns maximum step. Its latch nodes jumped to mid-rail within one 2.4 ns step while its own clock was still, and then alternated from step to step, which reads as trapezoidal ringing on the cell's nearly uncharged internal nodes. With 10 ns edges it toggled correctly. In the ring and sequencer deck (30 us at a fixed v_ctrl), reltol=1e-4 and chgtol=1e-15 counted right at ss, tt and ff only with trtol=1; trtol=2 and trtol=3 gave wrong increments at ff. The sign-off options stay at reltol=1e-4, trtol=1 and chgtol=1e-15.
+
+## CI: the wake post found no settled value at slow
+The first complete clean-clone run of `.ci/run` (85 minutes) ended in SIGNOFF FAIL because the wake run at slow gave no figure: the frequency still rose by 1.9% over the last 20 us, so the measurement refused to name a final value. The cause is the v_mid preset, which starts the clock at 1.32 MHz at slow against a lock near 0.84 MHz, and the slow loop. The row is on the pending list with that reason until the preset tracks the lock point across corners.
