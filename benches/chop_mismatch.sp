@@ -5,6 +5,7 @@ groundclock chopping check: lock frequency with a 3% source mismatch of either s
 
 .control
 * A 1.9 mV threshold shift on the three units of source A moves its current by about 3%.
+save v(clk)
 tran 2n 110u 0 20n
 wrdata clk_matched.txt v(clk)
 foreach shift 0.0019 -0.0019

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - C3 and C1 wind up while reset is held, and the clock overshoots on release.
      - Serious
      - While hold, v_sc is preset through its own resistor string equal to R1 − R2, so R1 keeps its lock drop and v_c matches v_r, and C1 is preset to v_mid, a replica of the lock v_ctrl.
-     - Every top-level run starts from the operating point with reset asserted, which is the end state of an arbitrarily long reset; wake row at every corner: 34.3 us typical, 70.0 us fast, and no settled value at slow, where the v_mid preset starts the clock 57% fast (clean-clone CI run); open. The wake_powerup run (supply ramped from zero, reset held 200 us, ``make wake-powerup``) was not run in this session; open.
+     - Every top-level run starts from the operating point with reset asserted, which is the end state of an arbitrarily long reset; wake row at every corner: 34.3 us typical, 70.0 us fast, and no settled value at slow, where the v_mid preset starts the clock 57% fast (clean-clone CI run); open. The wake_powerup run (supply ramped from zero, reset held 200 us, ``make wake-powerup``) gave no settling time: a 6% dip about 110 us after release, still recovering at the end of the run; open.
    * - S5
      - The loop gain moves by more than two between corners, and a gm boost at start-up cuts the phase margin.
      - Serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - No run has mismatched sources, so broken chopping would pass every row.
      - Serious
      - A full-circuit run with a fixed source mismatch in both signs.
-     - benches/chop_mismatch.sp (3% on source A, both signs, against the matched run) as ``make chop-mismatch``; not run in this session and not in CI; open.
+     - benches/chop_mismatch.sp (a 1.9 mV threshold shift on source A, both signs, against the matched run) as ``make chop-mismatch``, run once at typical outside CI: chopping pulls the frequency back towards the matched run, but over 70 to 110 us it still differs by −2.25% and +1.80% because the loop has not settled; not in CI; open.
    * - R2-2
      - The loop can latch at maximum frequency if clk outruns the non-overlap gaps.
      - Serious

@@ -52,3 +52,9 @@ A lone dfrtp_1 toggle flop behind the clkinvlp_2 and clkinv_1 input pair, driven
 
 ## CI: the wake post found no settled value at slow
 The first complete clean-clone run of `.ci/run` (85 minutes) ended in SIGNOFF FAIL because the wake run at slow gave no figure: the frequency still rose by 1.9% over the last 20 us, so the measurement refused to name a final value. The cause is the v_mid preset, which starts the clock at 1.32 MHz at slow against a lock near 0.84 MHz, and the slow loop. The row is on the pending list with that reason until the preset tracks the lock point across corners.
+
+## S4 run: a dip after chopping starts, from power-up
+In the wake_powerup run (supply ramped from zero in 1 us, reset held 200 us, typical, `signoff sim` on the schematic) the clock started at 0.990 MHz at release and reached 1.019 MHz by 50 us after it, then fell to 0.944 MHz about 110 us after release and was still rising (0.965 MHz) when the 330 us run ended, so the wake measurement found no settled value. The runs that start from the operating point with reset asserted show no such dip. The cause is not yet found; only clk was saved in that run.
+
+## Chopping check: the mismatched runs had not settled
+With a 1.9 mV threshold shift on the three units of source A (about 3% of its current), the clock before chopping ran 10% low or 4% high, as expected from the 2.4 times gain on source mismatch. Once chopping started it moved back towards the matched run, but 110 us was not enough for the slow loop: over 70 to 110 us the mismatched runs differed from the matched one by −2.25% and +1.80%, and by −0.84% and +0.58% at the end (typical, plain ngspice copies of benches/chop_mismatch.sp with only clk saved). A longer run, or a faster loop, is needed before this can become a row.
