@@ -5,11 +5,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/groundclock.toml
 
-ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech),)
-$(error PDK_ROOT must point at the folder that holds sky130A (for example export PDK_ROOT=/opt/pdk))
-endif
-
-.PHONY: all packages netlists clock test pytest signoff pending wake-powerup chop-mismatch recovery clean
+.PHONY: all pdk packages netlists clock test pytest signoff pending wake-powerup chop-mismatch recovery crossings clean
 
 all: netlists logic
 
@@ -17,8 +13,11 @@ include logic.mk
 
 netlists: $(NETLISTS)
 
+pdk:
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || { echo "PDK_ROOT must point at the folder that holds sky130A (for example export PDK_ROOT=/opt/pdk)"; exit 1; }
+
 # xschem needs its own folder in HOME, which an empty HOME lacks
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch | pdk
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) -N $*.spice $<
 	@test -s $@
@@ -59,6 +58,14 @@ chop-mismatch: all
 
 recovery: all
 	signoff sim $(CONFIG) recovery --corner typical
+
+# CORNER CROSSINGS
+# Outside CI, about a quarter of an hour on two cores. A missed row still returns non-zero, and the
+# table stays in build/signoff/crossings/spec.
+crossings: all
+	@signoff sim signoff/crossings.toml ota vco phase seq rref --corner ss_rlow,ff_rhigh,ff_hot_low,ss_cold_high -j 2 --out build/signoff/crossings; status=$$?; \
+	if [ $$status -ne 0 ]; then echo "make crossings: signoff sim returned $$status; a row marked missed above is a design result, any other message a failed run"; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

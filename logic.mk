@@ -5,7 +5,7 @@ SEQ_PORTS := clk_ring rst_n clk chop bias_hi ready hold hold_b
 
 logic: build/netlist/gc_seq.spice
 
-build/logic/gc_seq.v: rtl/gc_seq.sv scripts/synth_seq.tcl
+build/logic/gc_seq.v: rtl/gc_seq.sv scripts/synth_seq.tcl | pdk
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth_seq.tcl
 	@test -s $@

@@ -1,7 +1,7 @@
 groundclock chopping check: lock frequency with a 3% source mismatch of either sign against the matched run
 .include top_fixture.spice
 
-.param vdd=1.8 t_release=1u
+.param t_release=1u
 
 .control
 save v(clk) v(ready)
@@ -18,8 +18,8 @@ foreach shift 0.0019 -0.0019
   alter @m.xdut.xcore.xisrc.xma4.msky130_fd_pr__pfet_01v8[delvto]=$shift
   tran 2n 36u 0 20n
   meas tran ready_s when v(ready)=0.8 rise=1
-  echo "$&ready_s" > ready_$shift.txt
-  wrdata clk_$shift.txt v(clk)
+  echo "$&ready_s" > ready_{$shift}.txt
+  wrdata clk_{$shift}.txt v(clk)
 end
 .endc
 .end

@@ -1,7 +1,7 @@
 groundclock clock: lock frequency, duty, supply current and RC tracking
 .include top_fixture.spice
 
-.param vdd=1.8 t_release=1u
+.param t_release=1u
 
 * RC COPY
 * Copies of the same kit devices as R1, R2 and C2, measured in the same run.

@@ -1,7 +1,7 @@
 groundclock pvt: frequency at the row's supply and temperature against its own 27 C, 1.8 V run
 .include top_fixture.spice
 
-.param vdd=1.8 t_release=1u
+.param t_release=1u
 
 .control
 save v(clk) v(ready)

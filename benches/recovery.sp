@@ -1,7 +1,7 @@
 groundclock recovery: the loop returns from v_ctrl forced to the OTA's ceiling
 .include top_fixture.spice
 
-.param vdd=1.8 t_release=1u t_force=8u
+.param t_release=1u t_force=8u
 
 * CEILING FORCE
 * 200 nA into C1 after release drives v_ctrl to the OTA's ceiling, far past any lock point;

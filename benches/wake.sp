@@ -1,7 +1,7 @@
 groundclock wake: settling from reset release with the sequencer acting
 .include top_fixture.spice
 
-.param vdd=1.8 t_release=1u
+.param t_release=1u
 
 .control
 save v(clk) v(rst_n) v(ready)

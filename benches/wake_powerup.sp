@@ -1,7 +1,7 @@
 groundclock wake after power-up: supply ramped from zero, reset held for 200 us
 .include top_fixture.spice
 
-.param vdd=1.8 start_level=0 t_release=200u
+.param start_level=0 t_release=200u
 
 .control
 save v(clk) v(rst_n)

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - C3 and C1 wind up while reset is held, and the clock overshoots on release.
      - Serious
      - While hold, v_sc is preset through its own resistor string equal to R1 − R2, so R1 keeps its lock drop and v_c matches v_r, and C1 is preset to v_mid, a replica of the lock v_ctrl.
-     - Open. Every top-level run starts from the operating point with reset asserted, which is the end state of an arbitrarily long reset; wake row at every corner: 34.3 us typical, 70.0 us fast, and no settled value at slow, where the v_mid preset starts the clock 57% fast (clean-clone CI run); open. The wake_powerup run (supply ramped from zero, reset held 200 us, ``make wake-powerup``) gave no settling time: a 6% dip about 110 us after release, still recovering at the end of the run; open.
+     - Open. Every top-level run starts from the operating point with reset asserted, which is the end state of an arbitrarily long reset. The wake row gives no figure at any corner, because the 36 us runs end before the settling check passes (pending). The hold string now sits 4% above R1 − R2 at typical and 7.5% at slow and fast, which still kicks the loop at release (hold_tracking). The wake_powerup run of this circuit (supply ramped from zero, reset held 200 us, ``make wake-powerup``, typical, 330 us) stayed within 1% from release and within 0.1% from 30.3 us after it, at 1.0005 MHz; the 6% dip that the first circuit showed 110 us after release is not seen, and its cause was not found. Open.
    * - S5
      - The loop gain moves by more than two between corners, and a gm boost at start-up cuts the phase margin.
      - Serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - The loop can latch at maximum frequency if clk outruns the non-overlap gaps.
      - Serious
      - gc_v2i clamps its current so that clk stays under 5 MHz at v_ctrl = vdd; v_sc presets to I·(R1 − R2), about 0.15 V, through the hold resistor.
-     - Open. vco block bench: 2.94 MHz typical, 4.62 MHz at ss with low passives (plain ngspice runs). A recovery run from the ceiling is not built; open.
+     - Open. vco block bench: 2.94 MHz typical, 4.62 MHz at ss with low passives (plain ngspice runs). ``make recovery`` (v_ctrl forced to the ceiling for 8 us, typical, 80 us) ran once: 3.31 MHz at the ceiling and still 2.64 MHz 72 us after the force ended, so recovery is not shown; open.
    * - R2-3
      - Sign-off can pass without a layout, though the limits apply to the extracted core.
      - Serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - The loop crossed at 6 to 19 kHz over the corners, about five times below what its own poles allow, so every clock, supply and wake run ended before lock.
      - Serious
      - C1 cut to about 1.5 pF and the OTA re-biased for a crossover near 25 kHz at typical, with R2's body capacitance added to the schematic as a load spread along R2.
-     - Open. gc_ota now has C1 = 1.49 pF and gm = 0.358 uS (ota bench, typical), but the clock runs (clock5, 45 us, schematic) still settle too slowly: an early dip of about 1% at typical, and a crossover that follows Kv/f, which spreads 2.4 to 6.2 per volt. Listed as loop_dynamics and under the clock and wake rows in the pending list.
+     - Open. gc_ota has C1 = 1.49 pF and gm = 0.358 uS (ota bench, typical). The clock runs (clock6, 36 us, schematic) still settle too slowly: the loop's time constant is about 10 us at typical, and the start is disturbed by the hold preset of v_sc. The bias_hi edge no longer pulls vbp (0.08 mV at typical against 5.1 mV before, row ota_vbp_kick, with the planted fault mtref_on_bias_hi at 25 mV), which halved the early dip at typical. Doubling the gain made the loop ring, and a series zero that damped it in an ideal run needs a resistor whose poly body capacitance undoes the zero (doc/failures.md). Listed as loop_dynamics and hold_tracking and under the clock and wake rows in the pending list.
    * - C2
      - bias_hi raised gm about 2.8 times and moved the offset by up to 1 mV, because the dead-zone pairs still conducted at balance and the up path had one mirror more than the down path.
      - Serious
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - The OTA's folding branches carried 3.6 nA (1.8 nA at slow and 0 C), and its eight-high sink stacks took about 80 us to bias after power-up.
      - Serious
      - Sinks of 1.5 half-tails from a PMOS copy of the tail into a three-high diode, a follower kick on the sink gate at power-up, and a start-up in gc_bias that pulls vbp down until a sense copy conducts.
-     - Partly fixed. fold_ratio 0.527 to 0.546 at the three corners (row ota_fold). Start-up of the self-biased nodes is 10.2 to 14.5 us against 5 us (row ota_bias_settle, pending).
+     - Partly fixed. fold_ratio 0.527 to 0.546 at the three corners (row ota_fold). Start-up of the self-biased nodes is 7.8 to 14.4 us against 5 us after three recorded attempts, limited by the tail node that carries the input pair's well (row ota_bias_settle, pending, doc/failures.md).
    * - C5
      - ota_pm judged the OTA alone, lock_ripple measured the settling tail, three units a source could not be common-centroid, and R2 was thirteen straight 1,011 um strips.
      - Serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - A bench-biased OTA spreads the crossover by about 1.8 to 2.3 over the corners.
      - Serious
      - gm·V_SC/C1 of the new OTA is flat within 6% over the corners without a ΔV_GS/R tail; Kv/f was to be made flat by the V-to-I.
-     - Open. The exponential V-to-I held Kv/f to 4.1 to 4.9 per volt but put a 15 us pole in the loop and was set aside (doc/failures.md); the degenerated one spreads 2.4 to 6.2 (rows vco_kv_min and vco_kv_max, pending).
+     - Open. The exponential V-to-I held Kv/f to 4.1 to 4.9 per volt but put a 15 us pole in the loop, and a fourth round with follower-driven dividers held 4.33 to 4.78 with a fast step but took the whole circuit to 3.19 uA at fast; both were set aside (doc/failures.md). The degenerated one spreads 2.4 to 6.2 (rows vco_kv_min and vco_kv_max, pending), and 2.65 to 6.27 at the crossings (doc/crossings.md).
    * - L3
      - Make-before-break chopping joins v_r and v_c through four switches for the overlap.
      - Serious

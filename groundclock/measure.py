@@ -111,8 +111,12 @@ def settled_window(time, value, level, start, pairs=WINDOW_PAIRS, block=BLOCK_PA
     rises = _window(edges(time, value, level), start, None)
     frequencies = pair_frequencies(rises)
     needed = 3 * block + 1 + pairs
+    if len(frequencies) == 0:
+        raise MeasureError(f"no clock pair after {start:.6g} s")
     if len(frequencies) < needed:
-        raise MeasureError(f"{len(frequencies)} pairs after {start:.6g} s, {needed} needed for the settling check")
+        # A clean record that simply ends too soon is a run that has not settled, not a broken input.
+        raise NotSettled(f"not settled: the record ends {len(frequencies)} pairs after {start:.6g} s, "
+                         f"and the settling check needs {needed}")
     best = np.inf
     previous = np.inf
     for first in range(3 * block, len(frequencies) - pairs + 1):
@@ -157,17 +161,26 @@ def settle_time(time, value, level, release, start=None, tolerance=0.01):
 
     The final value is the settled window found after `start` (default: release);
     a pair outside the band after that window means the run has not settled."""
+    return settle_times(time, value, level, release, start, (tolerance,))[0]
+
+
+def settle_times(time, value, level, release, start=None, tolerances=(0.01,)):
+    """settle_time for several bands, with the settled window searched once."""
     window_rises, window_frequencies, _ = settled_window(time, value, level, release if start is None else start)
     final = np.mean(window_frequencies)
     rises = _window(edges(time, value, level), release, None)
     frequencies = pair_frequencies(rises)
-    outside = np.nonzero(np.abs(frequencies / final - 1.0) > tolerance)[0]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    if rises[2 * last] >= window_rises[0]:
-        raise MeasureError("frequency leaves the tolerance band after the settled window")
-    return float(rises[2 * last + 2] - release)
+    times = []
+    for tolerance in tolerances:
+        outside = np.nonzero(np.abs(frequencies / final - 1.0) > tolerance)[0]
+        if len(outside) == 0:
+            times.append(0.0)
+            continue
+        last = outside[-1]
+        if rises[2 * last] >= window_rises[0]:
+            raise MeasureError("frequency leaves the tolerance band after the settled window")
+        times.append(float(rises[2 * last + 2] - release))
+    return times
 
 
 def deviation_pct(f, f_ref):
@@ -212,6 +225,12 @@ def _settled(path, vdd, start):
 
 
 def _clock(arguments):
+    given = [arguments.r1, arguments.r2, arguments.c2]
+    if arguments.values:
+        given = read_values(arguments.values, ["r1", "r2", "c2"])
+    elif any(item is not None for item in given) and None in given:
+        raise MeasureError("--r1, --r2 and --c2 go together")
+
     time, value, level, rises, frequencies, bound = _settled(arguments.wave, arguments.vdd, arguments.start)
     f = float(np.mean(frequencies))
     print(f"window_start_us = {rises[0] * 1e6:.3f}")
@@ -219,12 +238,6 @@ def _clock(arguments):
     print(f"freq_mhz = {f / 1e6:.6f}")
     print(f"duty_pct = {duty(time, value, level, rises[0], rises[-1]):.4f}")
     print(f"lock_ripple_pct = {spread_pct(frequencies):.4f}")
-
-    given = [arguments.r1, arguments.r2, arguments.c2]
-    if arguments.values:
-        given = read_values(arguments.values, ["r1", "r2", "c2"])
-    elif any(item is not None for item in given) and None in given:
-        raise MeasureError("--r1, --r2 and --c2 go together")
     if None not in given:
         print(f"rc_error_pct = {rc_error_pct(f, *given):.4f}")
 
@@ -232,9 +245,8 @@ def _clock(arguments):
 def _wake(arguments):
     time, value = read_wave(arguments.wave)
     level = arguments.vdd / 2
-    settle = settle_time(time, value, level, arguments.release, arguments.start)
+    settle, loop = settle_times(time, value, level, arguments.release, arguments.start, (0.01, LOOP_TOLERANCE))
     print(f"settle_us = {settle * 1e6:.4f}")
-    loop = settle_time(time, value, level, arguments.release, arguments.start, tolerance=LOOP_TOLERANCE)
     print(f"settle_tenth_us = {loop * 1e6:.4f}")
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from groundclock import measure
-from groundclock.measure import MeasureError
+from groundclock.measure import MeasureError, NotSettled
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -167,6 +167,21 @@ def test_settle_time_after_a_step(before, after):
     assert settle == pytest.approx(expected, abs=1e-12)
 
 
+def test_two_bands_from_one_window():
+    # 2% high for 10 pairs, then 0.5% high for 10, then on frequency: the 1% band ends
+    # after the first stretch and the 0.1% band after the second
+    pairs = [1.02e6] * 10 + [1.005e6] * 10 + [1.0e6] * 30
+    periods = [1 / f for f in pairs for _ in range(2)]
+    time, value = clock_wave(periods)
+    first = 0.25e-6 + sum(periods[:20])
+    second = 0.25e-6 + sum(periods[:40])
+    wide, narrow = measure.settle_times(time, value, VDD / 2, release=0.0, start=second, tolerances=(0.01, 0.001))
+    assert wide == pytest.approx(first, abs=1e-12)
+    assert narrow == pytest.approx(second, abs=1e-12)
+    swapped = measure.settle_times(time, value, VDD / 2, release=0.0, start=second, tolerances=(0.001, 0.01))
+    assert swapped == [narrow, wide]
+
+
 def test_settle_time_zero_when_steady():
     time, value = clock_wave([1e-6] * 40)
     assert measure.settle_time(time, value, VDD / 2, release=0.0) == 0.0
@@ -174,8 +189,15 @@ def test_settle_time_zero_when_steady():
 
 def test_settle_time_short_record_fails():
     time, value = clock_wave([1e-6] * 15)
-    with pytest.raises(MeasureError):
+    with pytest.raises(NotSettled, match="record ends 7 pairs"):
         measure.settle_time(time, value, VDD / 2, release=0.0)
+
+
+def test_record_without_pairs_after_start_is_an_error():
+    time, value = clock_wave([1e-6] * 15)
+    with pytest.raises(MeasureError) as error:
+        measure.settled_window(time, value, VDD / 2, 20e-6)
+    assert not isinstance(error.value, NotSettled)
 
 
 def test_settle_time_unsettled_record_fails():
@@ -270,14 +292,28 @@ def test_cli_wake_tenth_band_is_later_than_one_percent(tmp_path):
     ["clock", "--wave", str(CASES / "wave_garbled.txt"), "--vdd", "1.8", "--start", "0"],
     ["clock", "--wave", "WAVE", "--vdd", "1.8", "--start", "0", "--values", str(CASES / "values_missing.txt")],
     ["clock", "--wave", "WAVE", "--vdd", "1.8", "--start", "0", "--r1", "1e6"],
-    ["wake", "--wave", "WAVE", "--vdd", "1.8", "--release", "0"],
-    ["pvt", "--wave", "WAVE", "--ref-wave", "WAVE", "--vdd", "1.8", "--ref-vdd", "1.8", "--start", "0"],
+    ["wake", "--wave", "WAVE", "--vdd", "1.8", "--release", "0", "--start", "20e-6"],
+    ["pvt", "--wave", "WAVE", "--ref-wave", "WAVE", "--vdd", "1.8", "--ref-vdd", "1.8", "--start", "20e-6"],
 ])
 def test_cli_failures(tmp_path, arguments):
     wave = write_wave(tmp_path / "clk.txt", *clock_wave([1e-6] * 12))
     result = run_cli(*[str(wave) if item == "WAVE" else item for item in arguments])
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+@pytest.mark.parametrize("command", [
+    ["wake", "--wave", "WAVE", "--vdd", "1.8", "--release", "0"],
+    ["pvt", "--wave", "WAVE", "--ref-wave", "WAVE", "--vdd", "1.8", "--ref-vdd", "1.8", "--start", "0"],
+    ["clock", "--wave", "WAVE", "--vdd", "1.8", "--start", "0"],
+])
+def test_cli_short_record_gives_no_figure(tmp_path, command):
+    # six pairs of a clean clock: too few for the settling check, so no figure and no failure
+    wave = write_wave(tmp_path / "clk.txt", *clock_wave([1e-6] * 12))
+    result = run_cli(*[str(wave) if item == "WAVE" else item for item in command])
+    assert result.returncode == 0, result.stderr
+    assert "no figure: not settled" in result.stdout + result.stderr
+    assert "=" not in result.stdout
 
 
 def test_cli_pvt_named_figure_and_reference_start(tmp_path):

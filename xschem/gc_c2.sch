@@ -8,7 +8,7 @@ T {SWITCHED CAPACITOR} -400 -560 0 0 0.4 0.4 {}
 T {C2: one 32.3 x 32.3 um MIM unit, bottom plate on vss, sized for 1.00 MHz with k at r = 2} -100 -560 0 0 0.2 0.2 {}
 T {C3: two C2 units, r = 2 puts the v_sc pole near 45 kHz with R2's body; v_c ripple stays inside 30 mV} 300 -560 0 0 0.2 0.2 {}
 T {minimum switches: charge injection stays near 0.1% of C2 V_SC} -100 40 0 0 0.2 0.2 {}
-T {preset to the hold resistor while hold, so the loop starts near lock} 500 40 0 0 0.2 0.2 {}
+T {preset to the hold resistor while hold, so the loop starts near lock; minimum size, so its 1 mV drop moves least with temperature and vdd} 500 40 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=v_sc}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l28 lab=c2top}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l29 lab=p2}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MHOLD L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MHOLD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l32 lab=v_sc}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l33 lab=hold}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l34 lab=v_tap}

@@ -177,11 +177,6 @@ C {devices/lab_pin.sym} 420 2130 0 1 {name=l105 lab=bias_lo}
 C {devices/lab_pin.sym} 380 2160 0 0 {name=l106 lab=bias_hi}
 C {devices/lab_pin.sym} 420 2190 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 420 2160 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2160 0 0 {name=MUSW L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2130 0 1 {name=l109 lab=vdd}
-C {devices/lab_pin.sym} 780 2160 0 0 {name=l110 lab=bias_lo}
-C {devices/lab_pin.sym} 820 2190 0 1 {name=l111 lab=up_en}
-C {devices/lab_pin.sym} 820 2160 0 1 {name=l112 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2160 0 0 {name=MUTAIL L=8 W=1.4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2130 0 1 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1180 2160 0 0 {name=l114 lab=vbp}
@@ -198,18 +193,18 @@ C {devices/lab_pin.sym} 2020 2130 0 1 {name=l121 lab=up_tail}
 C {devices/lab_pin.sym} 1980 2160 0 0 {name=l122 lab=inn}
 C {devices/lab_pin.sym} 2020 2190 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 2020 2160 0 1 {name=l124 lab=up_tail}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2160 0 0 {name=MTREF L=8 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 2130 0 1 {name=l125 lab=up_en}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2160 0 0 {name=MTREF L=16 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2130 0 1 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 2380 2160 0 0 {name=l126 lab=vbp}
 C {devices/lab_pin.sym} 2420 2190 0 1 {name=l127 lab=tbias}
 C {devices/lab_pin.sym} 2420 2160 0 1 {name=l128 lab=vdd}
-T {threshold reference, one slew unit} 2380 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2160 0 0 {name=MTD L=4 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {threshold reference, half a slew unit, always on: switching it kicked vbp by 2 mV} 2380 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 2160 0 0 {name=MTD L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 2130 0 1 {name=l129 lab=tbias}
 C {devices/lab_pin.sym} 2780 2160 0 0 {name=l130 lab=tbias}
 C {devices/lab_pin.sym} 2820 2190 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 2820 2160 0 1 {name=l132 lab=vss}
-T {two units} 2780 2210 0 0 0.2 0.2 {}
+T {one unit, so each sink carries a slew unit} 2780 2210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MUT L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l133 lab=up_y}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l134 lab=tbias}

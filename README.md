@@ -34,26 +34,27 @@ The design is carried over from a 0.18 um circuit at 0.77 V (Xiao et al., "Desig
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level leaves, the sequencer as kit cells from its synthesised gate netlist, estimated wire loads), from `signoff sim` runs in this session; nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low). Reset is released at 1 us. Each command below reproduces its rows at the three corners.
+Every figure below comes from the schematic (transistor-level leaves, the sequencer as kit cells from its synthesised gate netlist, estimated wire loads), from `signoff sim` runs of this design; nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low). Reset is released at 1 us. Each command below reproduces its rows at the three corners.
 
 | Row | Limit | Typical | Slow | Fast | Command |
 |---|---|---|---|---|---|
 | rc_freq_typ (project row) | 0.97 to 1.03 MHz | 0.9825 MHz | | | `signoff sim signoff/groundclock.toml rref --corner typical` |
-| idd | 3.0 uA | 2.22 uA | (1.86 uA) | (2.93 uA) | `signoff sim signoff/groundclock.toml clock --corner typical,slow,fast -j 3` (45 us runs) |
-| freq_typ, rc_error, duty, lock_ripple | | no figure | no figure | no figure | the same: the loop does not settle inside the run |
-| supply_dev, temp_dev, wake, loop_settle, mismatch rows | | not run in this session | | | `signoff sim ... pvt`, `wake`, `chop_mm` |
-| ota_pm (min of both modes) | 60 deg | 73.9 | 73.2 | 73.4 | `signoff sim signoff/groundclock.toml ota --corner typical,slow,fast --samples 0 -j 3` |
+| idd | 3.0 uA | 2.26 uA | (1.86 uA) | (2.96 uA) | `signoff sim signoff/groundclock.toml clock --corner typical,slow,fast -j 3` |
+| freq_typ, rc_error, duty, lock_ripple | | no figure | no figure | no figure | the same: the loop does not settle inside the 36 us run |
+| supply_dev, temp_dev, wake, loop_settle, mismatch rows | | no figure in CI: the loop does not settle inside the run | | | `signoff sim ... pvt`, `wake`, `chop_mm` |
+| ota_pm (min of both modes) | 60 deg | 74.0 | 73.3 | 73.4 | `signoff sim signoff/groundclock.toml ota --corner typical,slow,fast --samples 0 -j 3` |
 | ota_gm, ota_gm_hi | 0.30 to 0.42 uS | 0.359, 0.359 | 0.359, 0.359 | 0.343, 0.343 | the same |
 | ota_vos, ota_vos_hi | ±0.2 mV | 0.00, 0.00 | +0.04, +0.04 | −0.02, −0.03 | the same |
 | ota_fold, ota_tail_vds | 0.333, 0.3 V | 0.527, 1.15 V | 0.531, 0.87 V | 0.546, 1.47 V | the same |
-| ota_bias_settle | 5 us | 10.2 to 14.5 us over the corners (unmet) | | | the same |
+| ota_vbp_kick | 0.5 mV | 0.08 mV | 0.09 mV | 0.08 mV | `signoff sim signoff/groundclock.toml ota_kick --corner typical,slow,fast -j 3` |
+| ota_bias_settle | 5 us | 7.8 to 14.4 us over the corners (unmet) | | | the same |
 | vco_kv_min, vco_kv_max | 4 to 5 per volt | 3.42 to 4.99 (unmet) | 4.04 to 6.21 (unmet) | 2.41 to 3.71 (unmet) | `signoff sim signoff/groundclock.toml vco --corner typical,slow,fast -j 3` |
 | vco_preset | ±2% | −1.9% worst | +11.6% (unmet) | −10.8% (unmet) | the same |
 | vco_lock, vco_f_min, vco_f_max, vco_monotonic | | met | met | met | the same |
 | logic_bench, logic_reset | 0 | 0, 0 | | | `make logic-test` (Icarus, RTL and gate netlist) |
 | model rows, flow rows | | not built | | | |
 
-The clock runs at typical start within 0.7% of lock, dip about 1% while bias_hi is high and come back to 1.0014 to 1.0017 MHz between 33 and 41 us, which is still short of a four-pair window after the 0.02% settling check. At slow and fast the V-to-I's gain and preset move the loop's crossover and start point, and the clock is still moving when the run ends. What is unmet or not built is in `signoff/pending`, with the reason for each row.
+The clock runs at typical start within 0.7% of lock, dip to 0.9957 MHz at 19 us and are back at 1.0001 MHz, still rising, when the 36 us run ends, which is short of the settling check. At slow and fast the V-to-I's gain and preset move the loop's crossover and start point, and the clock is still moving when the run ends. What is unmet or not built is in `signoff/pending`, with the reason for each row.
 
 ## Using it
 
@@ -64,7 +65,7 @@ Two commands set up a fresh machine and run the work. The first simulates the wh
 
 Both first install the Python packages they use (`python3 -m pip install numpy pytest`) and check that `PDK_ROOT` points at the folder that holds sky130A. `make clock` prints a line when it starts, and a row the design misses is printed as missed, with a last message that tells a missed row from a failed run. A run whose loop has not settled gives no frequency figure and says so. `make test` builds the netlists from the xschem schematics and the sequencer from its RTL, runs the pytest tests and the logic benches, runs `signoff run signoff/groundclock.toml` and prints the open items in `signoff/pending`. CI (`.ci/run`) installs what it uses, calls `make test` and prints its own time at the end. Every transistor-level run uses the sequencer's synthesised gate netlist (build/netlist/gc_seq.spice, from Yosys and scripts/gates_to_spice.py); the logic benches run the RTL and that netlist.
 
-CI's whole-circuit runs are 36 us each, 33 runs and 1,188 simulated microseconds in all, to keep CI inside its run-time budget. A whole-circuit run costs about 20 CPU-seconds per simulated microsecond, about half of it in the sequencer's kit flip-flops (doc/failures.md). Other targets run single benches outside CI: `make chop-mismatch`, `make wake-powerup` and `make recovery`.
+CI's whole-circuit runs are 36 us each, 33 runs and 1,188 simulated microseconds in all, to keep CI inside its run-time budget. A whole-circuit run costs about 20 CPU-seconds per simulated microsecond, about half of it in the sequencer's kit flip-flops (doc/failures.md). Other targets run single benches outside CI: `make chop-mismatch`, `make wake-powerup` and `make recovery`, and `make crossings` runs every block bench at four crossings of process with passives, supply and temperature (doc/crossings.md, about 15 minutes on two cores).
 
 The project needs these tools on the machine: ngspice, xschem, Yosys, Icarus Verilog, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool. `signoff` runs the benches at the three corners and holds each figure to the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, and the design is not signed off.
 

@@ -10,7 +10,7 @@ The sources (gc_isrc) drive 300 nA each into the reference branch v_r (R1 to gro
 
 with Cp the stray capacitance on C2's switched plate. The OTA (gc_ota) integrates v_c − v_r onto C1, gc_v2i converts that voltage into the starving current of a five-stage ring (gc_ring) at twice the clock rate, and the sequencer (gc_seq) divides the ring by two, so clk has 50% duty whatever the ring's own duty. gc_phase derives the non-overlapping switch phases p1 and p2 from clk, and the overlapping chop and chop_b from the sequencer's chop.
 
-At reset (rst_n low) the sequencer holds clk low, C1 is preset to v_mid (a replica of the lock control voltage), v_sc is preset through a resistor 3% above R1 − R2, and the ring's first node is held low. After release the OTA runs with its slew paths enabled (bias_hi) for N1 = 16 ring cycles, and chopping starts after N2 = 24, when ready rises.
+At reset (rst_n low) the sequencer holds clk low, C1 is preset to v_mid (a replica of the lock control voltage), v_sc is preset through a hold resistor about 4% above R1 − R2, and the ring's first node is held low. After release the OTA runs with its slew paths enabled (bias_hi) for N1 = 16 ring cycles, and chopping starts after N2 = 24, when ready rises.
 
 ## Changes from the 0.18 um design
 
@@ -37,7 +37,7 @@ The design follows the ring ICO of Xiao et al. (Proc. SPIE 12506, section 3) and
 |---|---|---|
 | gc_bias | 100 nA NMOS diode, PMOS reference, cascode gate voltages | NMOS 2/4, PMOS 4/8 (um) |
 | gc_isrc | two sources of four 4/10.67 pfet units, lvt cascodes, NMOS chopping switches | 171 um² per source |
-| gc_rref | R1: 10 × res_high_po 1.41 um units of 5 × 98.34 um; R2: 13 × res_generic_po 1 um units of 10 × 99.64 um, with its estimated body capacitance; hold resistor 4 × res_high_po 1.41 um units of 5 × 106.03 um | R1 1.154 MΩ, R2 0.671 MΩ at typical |
+| gc_rref | R1: 10 × res_high_po 1.41 um units of 5 × 98.34 um; R2: 13 × res_generic_po 1 um units of 10 × 99.64 um, with its estimated body capacitance; hold resistor of 2 × res_high_po 1.41 um units of 3 × 106.06 um and 3 × res_high_po 0.35 um units of 116.9 um | R1 1.154 MΩ, R2 0.671 MΩ at typical |
 | gc_c2 | C2 one MIM 32.3 × 32.3 um, C3 two units, switches, preset switch | C2 2.11 pF at typical |
 | gc_ota | folded cascode, lvt input pair 150 um² a side, C1 stacked MIM 1.49 pF, threshold slew paths | gm 0.36 uS at typical |
 | gc_v2i | degenerated M6, current clamp, offset current, mirrors, v_mid replica | |
@@ -47,4 +47,4 @@ The design follows the ring ICO of Xiao et al. (Proc. SPIE 12506, section 3) and
 
 ## Results
 
-The table of every row, with the command that reproduces it, is in the README; all figures are from the schematic with estimated wire loads, from `signoff sim` runs of this design, and nothing is drawn or extracted yet. At typical the clock starts within 0.7% of lock, dips about 1% while bias_hi is high and returns to 1.0014 to 1.0017 MHz between 33 and 41 us after release (clock bench, 45 us run), against 0.9825 MHz for 1/((R1 − R2) C2) of the same kit devices (rref bench). The loop has not settled to the 0.02% that the measurements require by the end of that run, so no row of the clock, supply, temperature and wake benches has a figure yet. The supply current is 2.22 uA at typical including the 100 nA bias. The OTA meets its own rows at every corner except the 5 us start-up of its bias, and the V-to-I's gain (2.4 to 6.2 per volt) and preset (about 10% off at slow and fast) are still open. No plots are included yet.
+The table of every row, with the command that reproduces it, is in the README; all figures are from the schematic with estimated wire loads, from `signoff sim` runs of this design, and nothing is drawn or extracted yet. At typical the clock starts within 0.7% of lock, dips to 0.9957 MHz at 19 us and is back at 1.0001 MHz, still rising, at 35 us (clock bench, 36 us run), against 0.9825 MHz for 1/((R1 − R2) C2) of the same kit devices (rref bench). The loop has not settled to the 0.02% that the measurements require by the end of that run, so no row of the clock, supply, temperature and wake benches has a figure yet. The supply current is 2.26 uA at typical and 2.96 uA at fast, including the 100 nA bias. The OTA meets its own rows at every corner except the 5 us start-up of its bias, and the V-to-I's gain (2.4 to 6.2 per volt) and preset (about 10% off at slow and fast) are still open. The block benches at the four corner crossings are in doc/crossings.md. No plots are included yet.

@@ -106,3 +106,27 @@ A try that lifted the OTA's tail from vdd while hold, without the folding nodes,
 
 ## V-to-I: the exponential version put a 15 us pole inside the loop
 The exponential V-to-I met Kv/f of 4.1 to 4.9 per volt at every corner and supply (vco bench), but in the whole-circuit clock runs the frequency kept moving for 30 us and more after release, against v_ctrl. A step of 10 mV on v_ctrl of the V-to-I alone (gc_bias and gc_v2i, typical, plain ngspice) moved the gate of the exponential device by only half its final step after 10 us and 85% after 20 us, because the 29 MOhm divider of res_high_po carries its own distributed capacitance and the 350 um² gate of the exponential device. A 20 times shorter divider made the base buffer's 1.3 MOhm output part of the ratio and doubled Kv/f, and a capacitor across the upper string left a slow share of about two thirds. The degenerated V-to-I answered the same step within 0.5 us, so it is back in the design, with its Kv/f spread of 2.4 to 6.2 per volt and its preset errors of about 10% at slow and fast left open. An exponential V-to-I needs a divider of a few hundred kOhm with a stiff buffer at each end.
+
+## Chopping check: the mismatched runs wrote no record
+In benches/chop_mismatch.sp the records were named `clk_$shift.txt` inside the foreach loop, and ngspice read `$shift.txt` as one variable, so both mismatched runs stopped with "shift.txt: no such variable". The names are now `clk_{$shift}.txt` and `ready_{$shift}.txt`.
+
+## OTA: bias_hi falling pulled vbp down
+When bias_hi fell, v_r and v_c rose by 5 to 8 mV together and v_r took several microseconds to come back, which the loop read as a frequency error of about 1% (whole-circuit clock runs at typical and slow with the inner nodes saved). vbp dropped 2 mV at that edge and recovered over more than 3 us. The threshold reference MTREF had its source switched by MUSW, and the falling source pulled vbp down through MTREF's gate. Switching it at the drain reversed the sign of the step. MTREF now runs all the time at half its former current into a diode of half the former width, so the threshold sinks carry the same current, and MTOFF still grounds tbias while bias_hi is low.
+
+## OTA: start-up kicks cannot bring the bias under 5 us
+A third round of kicks and self-disabling start-up paths on the load-mirror gate gave bias_settle of 9.5 to 12.4 us at typical, against 12.2 before (ota bench, power-up copy). The limit is the tail node. The input pair's well is tied to the tail, so after the supply ramp the tail sits about 110 mV low with about 1.1 pF on it and only the 34 nA tail current to charge it, a time constant near 2.6 us, and the folding nodes and the mirror cannot settle before it does. Even ideal presets of tail, nbias and mirror while hold gave 2 to 4.8 us, and a preset a few millivolts off its natural value would move v_ctrl at every release. The clock benches start from the operating point with hold asserted, where no bias node moves after release, so this affects only starts straight after power-up.
+
+## Reference: a single-material hold string missed R1 − R2 at slow
+While hold is asserted the C2 branch current returns through MHOLD and the hold string, whose ratio to R1 − R2 sets where v_sc starts. With the string in res_high_po 1.41 um alone the effective ratio (a DC operating point of bias, sources, resistors and C2 with hold asserted) was 1.043 at typical, 1.096 at slow and 1.056 at fast, because the ss and ff poly widths move R2 and so R1 − R2 by less than any single material. After release v_sc relaxes to its running value and the OTA integrates the difference, which moved clk by about 2% at slow. Now 70% of the string is res_high_po 0.35 um, whose width moves with the corner poly like R2, and MHOLD is at minimum length, which halves its 2 mV drop: 1.043, 1.077 and 1.075. Every usable kit resistor has a positive temperature coefficient (res_high_po +514 ppm/K, res_generic_po +892, diffusion +1422) while R1 − R2 is flat, so the string stays 1.5% low at 0 C and 2.2% high at 70 C, and no series mix of kit resistors meets ±1% at all corners.
+
+## V-to-I: a fourth round met the gain and missed the current
+An exponential V-to-I whose divider is a 2.9 MOhm poly string over two MOS devices at zero drain-source voltage, with both ends driven by flipped voltage followers, met Kv/f of 4.33 to 4.78 per volt at every corner and supply (vco bench) and answered a 10 mV step on v_ctrl within 0.9 us. It drew 510 nA with the ring at typical against 378 nA, and the whole circuit 3.19 uA at fast against the 3 uA limit (clock run, 36 us). Its preset missed by −6.7% at slow and 1.62 V. The followers take most of the current, because they are sized for f_max at slow. The degenerated V-to-I stays in the design. The fourth round's generator is kept outside the repository and its figures here.
+
+## Loop: more gain made it ring
+Halving C1 to one 19 x 19 um MIM roughly doubles the loop gain. In whole-circuit clock runs at typical (36 us, inner nodes saved) the frequency then swung +1.0%, −1.2% and +0.4% about its final value with a period near 35 us, and at slow it overshot by 6%, so neither settled sooner than with C1 at 1.49 pF. A resistor in series with C1 damped it: with 6.7 MOhm and C1 at 0.5 pF, both ideal, typical stayed within 0.03% of its final value from 27 us and fast from 20 us. In res_high_po that resistor would be about 6 mm of 0.35 um strip with about 0.9 pF of body capacitance, which puts a pole on v_ctrl near the crossover and cancels the zero. In one of these runs v_sc followed the frequency about 5 us late, against about 3 us from the charge balance of C2, C3 and R2's body, and the cause was not found. C1 stays at 1.49 pF with no zero for now.
+
+## Measurements: a short record voided the supply current at slow
+At slow the clock runs at about 0.85 MHz and chopping starts near 14.7 us, so a 36 us record holds only 8 chopping pairs after the start of the settling check, which needs 11. The measurement treated that as a broken input and exited with an error, and sign-off then dropped every figure of the run, the supply current included. A clean record that ends too soon is now reported as not settled, with no frequency figure, and only a record with no clock pair after the start is an error. The tests that fed a short record to the failure cases had passed only because of that error, so they now start after the record's end.
+
+## OTA bench: a fourth copy made the transient crawl
+The bias_hi step was first added to the ota bench as a fourth OTA copy beside the power-up copy. Under the sign-off's start-up file (ngbehavior=hsa) the typical and slow transients then ran for more than 20 minutes, while the same deck ran in 20 s without that file, and in 17 to 19 s with either the power-up copy or the step copy left out. The cause inside ngspice's time-step control was not found. The step has its own short deck, benches/blocks/ota_kick.sp, and the ota bench takes under 4 minutes again.
