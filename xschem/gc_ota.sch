@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 2820 2130 0 1 {name=l129 lab=tbias}
 C {devices/lab_pin.sym} 2780 2160 0 0 {name=l130 lab=tbias}
 C {devices/lab_pin.sym} 2820 2190 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 2820 2160 0 1 {name=l132 lab=vss}
-T {one unit, so each sink carries a slew unit} 2780 2210 0 0 0.2 0.2 {}
+T {one unit at half the former reference current, so MUT and MDT keep their currents} 2780 2210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MUT L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l133 lab=up_y}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l134 lab=tbias}

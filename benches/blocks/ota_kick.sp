@@ -22,7 +22,7 @@ meas tran vbp_before find v(vbp) at=2.9u
 let vbp_step = abs(v(vbp) - vbp_before)
 let vbp_kick = -1
 meas tran vbp_kick max vbp_step from=2.9u to=10u
-if vbp_before > 0
+if vbp_before > 0 & vbp_kick >= 0
   let vbp_kick_mv = 1000 * vbp_kick
   echo "vbp_kick_mv = $&vbp_kick_mv"
 else

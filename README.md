@@ -39,7 +39,7 @@ Every figure below comes from the schematic (transistor-level leaves, the sequen
 | Row | Limit | Typical | Slow | Fast | Command |
 |---|---|---|---|---|---|
 | rc_freq_typ (project row) | 0.97 to 1.03 MHz | 0.9825 MHz | | | `signoff sim signoff/groundclock.toml rref --corner typical` |
-| idd | 3.0 uA | 2.26 uA | (1.86 uA) | (2.96 uA) | `signoff sim signoff/groundclock.toml clock --corner typical,slow,fast -j 3` |
+| idd | 3.0 uA | 2.26 uA | (1.91 uA) | (2.96 uA) | `signoff sim signoff/groundclock.toml clock --corner typical,slow,fast -j 3` |
 | freq_typ, rc_error, duty, lock_ripple | | no figure | no figure | no figure | the same: the loop does not settle inside the 36 us run |
 | supply_dev, temp_dev, wake, loop_settle, mismatch rows | | no figure in CI: the loop does not settle inside the run | | | `signoff sim ... pvt`, `wake`, `chop_mm` |
 | ota_pm (min of both modes) | 60 deg | 74.0 | 73.3 | 73.4 | `signoff sim signoff/groundclock.toml ota --corner typical,slow,fast --samples 0 -j 3` |
