@@ -129,13 +129,20 @@ end
 let bias_settle_us = 1e6 * bias_settle
 echo "bias_settle_us = $&bias_settle_us"
 
-* C1 FROM THE OUTPUT ADMITTANCE
+* C1 AND ITS ZERO FROM THE OUTPUT IMPEDANCE
+* At 10 kHz the output sees R_z in series with C1, far below the OTA's own output resistance.
 alter @vgm_inp[acmag] = 0
 alter @vgm_out[acmag] = 1
-ac lin 1 100k 100k
-let c1 = abs(imag(i(Vgm_out))) / (2 * pi * 100k)
+ac lin 1 10k 10k
+let z_out = -1 / i(Vgm_out)
+let c1 = 1 / (2 * pi * 10k * abs(imag(z_out)))
+let r_zero = real(z_out)
 let c1_pf = 1e12 * c1
+let r_zero_meg = 1e-6 * r_zero
+let zero_us = 1e6 * r_zero * c1
 echo "c1_pf = $&c1_pf"
+echo "r_zero_meg = $&r_zero_meg"
+echo "zero_us = $&zero_us"
 set c1_value = $&c1
 alter @vgm_inp[acmag] = 1
 alter @vgm_out[acmag] = 0

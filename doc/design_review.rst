@@ -86,17 +86,17 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - The loop crossed at 6 to 19 kHz over the corners, about five times below what its own poles allow, so every clock, supply and wake run ended before lock.
      - Serious
      - C1 cut to about 1.5 pF and the OTA re-biased for a crossover near 25 kHz at typical, with R2's body capacitance added to the schematic as a load spread along R2.
-     - Open. gc_ota has C1 = 1.49 pF and gm = 0.358 uS (ota bench, typical). The clock runs (clock6, 36 us, schematic) still settle too slowly: the loop's time constant is about 10 us at typical, and the start is disturbed by the hold preset of v_sc. The bias_hi edge no longer pulls vbp (0.08 mV at typical against 5.1 mV before, row ota_vbp_kick, with the planted fault mtref_on_bias_hi at 25 mV), which halved the early dip at typical. Doubling the gain made the loop ring, and a series zero that damped it in an ideal run needs a resistor whose poly body capacitance undoes the zero (doc/failures.md). Listed as loop_dynamics and hold_tracking and under the clock and wake rows in the pending list.
+     - Open. The loop is now parked until ready (the OTA's output stays on its v_mid preset for six clk periods while v_sc settles), C1 is 1.1 pF behind a zero resistor R_z of 2.9 MOhm whose R_z C1 (2.55 to 3.93 us, row ota_zero) tracks the v_sc pole of about three periods, and the V-to-I's Kv/f is flat within 4.21 to 4.78 per volt. In the whole-circuit runs of this commit (clock, pvt and wake benches, 36 us, schematic) the clock still overshoots after the loop starts and no run passes the settling check by the end of its record, so the clock, supply, temperature and wake rows give no figure (pending: loop_dynamics and the clock rows).
    * - C2
      - bias_hi raised gm about 2.8 times and moved the offset by up to 1 mV, because the dead-zone pairs still conducted at balance and the up path had one mirror more than the down path.
      - Serious
      - The wake paths are separate lvt pairs behind a threshold current, one mirror in each direction, their outputs switched off while bias_hi is low and their tails always biased.
-     - Fixed. ota bench, three corners: gm 0.343 to 0.359 uS in both modes (rows ota_gm and ota_gm_hi), offset −0.027 to +0.036 mV in both modes (ota_vos, ota_vos_hi), extra output current at 30 mV of input under 0.03% of the tail (ota_slew_leak).
+     - Fixed differently. The wake slew paths are removed, because the loop is parked while bias_hi is high and they only drew about 300 nA. gm and offset are the same in both modes by construction (ota bench, three corners: gm 0.343 to 0.359 uS, offset −0.021 to +0.036 mV, rows ota_gm, ota_gm_hi, ota_vos, ota_vos_hi, ota_slew_leak).
    * - C3
      - The v_mid preset followed the NMOS threshold while the lock point follows vdd and the corner, so the clock started 10% off across supply at typical and 57% off at slow.
      - Serious
      - The degenerated V-to-I's v_mid replica, and a settling check before every window that gives no figure when the tail is not bounded to 0.02%.
-     - Open. vco bench: the preset is within −1.9 to +1.8% at typical over 1.62 to 1.98 V, but +11.6% at slow and −10.8% at fast (row vco_preset, pending). The settling check is in groundclock/measure.py with its tests, including an underdamped record that must not pass.
+     - Open. The exponential V-to-I's v_mid preset is within −1.4 to +1.8% at typical and +2.3 to +3.0% at fast over 1.62 to 1.98 V, but −6.7% at slow and 1.62 V (vco bench, row vco_preset, pending). The settling check before every window is in groundclock/measure.py with its tests.
    * - C4
      - The OTA's folding branches carried 3.6 nA (1.8 nA at slow and 0 C), and its eight-high sink stacks took about 80 us to bias after power-up.
      - Serious
@@ -111,29 +111,29 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - The plan assumed 6 minutes for a 100 to 150 us run, but a whole-circuit run costs 17 to 20 CPU-seconds per simulated microsecond with eight side by side, so CI took 85 to 90 minutes.
      - Serious
      - Whole-circuit runs shortened so that all of CI simulates about 1,200 us or less, and CI prints its own time.
-     - Partly fixed. Where the time goes is recorded in doc/failures.md (the sequencer's kit flip-flops take about half the time points). CI's whole-circuit runs are cut to 36 us, 1,188 us in all, and .ci/run prints its time; the loop does not settle inside that yet (ci_budget in the pending list).
+     - Partly fixed. Where the time goes is recorded in doc/failures.md. CI's whole-circuit runs stay at 36 us, 1,188 us in all, and .ci/run prints its time; the loop does not settle inside that yet (ci_budget in the pending list).
    * - L1
      - Pole ratios alone cannot give 45 degrees at 50 kHz once the sampling delay, the v_sc pole with the OTA input and R2's body capacitance, and the input-pair pole are counted.
      - Serious
      - Phase budgeted at the highest crossover of any corner, R2's body capacitance in the schematic (type_rref.py), C3 = 2 C2.
-     - Open. R2's body capacitance is in the schematic. No loop phase figure exists yet; the model that would print it is not built.
+     - Partly fixed. The zero R_z C1 sits on the v_sc pole at each corner (row ota_zero, 2.55 to 3.93 us; the pole measured at 2.3 to 3.5 us in the loop surrogate), and R2's body capacitance is in the schematic. No loop phase figure exists; the whole-circuit runs still overshoot (loop_dynamics, pending).
    * - L2
      - A bench-biased OTA spreads the crossover by about 1.8 to 2.3 over the corners.
      - Serious
      - gm·V_SC/C1 of the new OTA is flat within 6% over the corners without a ΔV_GS/R tail; Kv/f was to be made flat by the V-to-I.
-     - Open. The exponential V-to-I held Kv/f to 4.1 to 4.9 per volt but put a 15 us pole in the loop, and a fourth round with follower-driven dividers held 4.33 to 4.78 with a fast step but took the whole circuit to 3.19 uA at fast; both were set aside (doc/failures.md). The degenerated one spreads 2.4 to 6.2 (rows vco_kv_min and vco_kv_max, pending), and 2.65 to 6.27 at the crossings (doc/crossings.md).
+     - Fixed for the V-to-I. The exponential V-to-I typed by scripts/type_v2i.py holds Kv/f to 4.21 to 4.78 per volt at every corner and supply (vco bench, rows vco_kv_min and vco_kv_max met), paid for by removing the OTA's slew paths; the whole circuit draws 2.87 uA at fast (clock bench). The crossings were not rerun on it.
    * - L3
      - Make-before-break chopping joins v_r and v_c through four switches for the overlap.
      - Serious
      - Kept make-before-break; a run that doubles the overlap must show a shift under 0.05%.
-     - Open. The overlap run is not built (chop_overlap_run in the pending list).
+     - Fixed. gc_isrc steers each source through one of two lvt cascodes, so no switch joins v_r and v_c. The chop bench (front end with an ideal VCO, 70 us runs) reads an overlap-doubling shift of 0.0004 to 0.0010% and a chopping on-off shift of 0.004 to 0.012% at the three corners (rows chop_overlap and chop_on_off). The drain switches read 0.54% and 0.94% at fast in the same bench.
    * - L4
      - Chopping started at 15 us left under three time constants for its own step.
      - Serious
-     - Chopping starts after 24 ring cycles, eight after the bias drops (gc_seq N1 = 16, N2 = 24), and every window opens only after the settling check bounds the tail to 0.02%.
-     - Fixed in the sequencer and the measurements (seq bench and measure.py tests). The mismatch rows in CI give no figure yet, because the runs do not settle (pending).
+     - Chopping starts a few ring cycles after the bias drops (gc_seq N1 = 16, N2 = 24 at first, 8 and 12 since the loop park), and every window opens only after the settling check bounds the tail to 0.02%.
+     - Fixed in the sequencer and the measurements. Chopping starts when ready rises after N2 = 12 ring cycles, two clk periods after bias_hi falls (N1 = 8), together with the end of the loop's park; every window opens only after the settling check. The mismatch rows give no figure yet, because the runs do not settle (pending).
    * - L5
      - r near 1 triples the sensitivity to the p1 fraction, so gaps that follow vdd or temperature move f.
      - Serious
      - C3 = 2 C2 (r = 2, sensitivity about −0.42 per unit of p1 fraction) with RC gaps in gc_phase.
-     - Open. The phase bench prints gaps of 8.7, 12.9 and 6.4 ns at typical, slow and fast, which follow vdd; gaps from ring taps are not built (gaps_from_ring in the pending list).
+     - Open. The phase generator's threshold inverters are at L = 0.5, so the p1 fraction moves by at most 0.72e-3 at typical, 1.41e-3 at slow and 0.33e-3 at fast over the supply (phase bench, row p1_supply, pending at slow); gaps from ring taps are not built (gaps_from_ring).

@@ -1,7 +1,7 @@
 // Clock divider, chopper and start-up sequencer clocked by the ring.
 module gc_seq #(
-  parameter int N1 = 16,
-  parameter int N2 = 24
+  parameter int N1 = 8,
+  parameter int N2 = 12
 ) (
   input  logic clk_ring,
   input  logic rst_n,

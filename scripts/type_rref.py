@@ -10,10 +10,10 @@ R1_SEGMENT = 98.34
 R1_WIDTH = 1.41
 HOLD_UNITS = 2       # res_high_po_1p41 like R1, from vss
 HOLD_SEGMENTS = 3
-HOLD_SEGMENT = 106.06
+HOLD_SEGMENT = 102.95
 HOLD_NARROW_UNITS = 3   # res_high_po_0p35, up to v_tap, 70% of the hold string
 HOLD_NARROW_SEGMENTS = 1
-HOLD_NARROW_SEGMENT = 116.9   # with MHOLD, 4% above R1 - R2: v_sc then starts on its running sawtooth after release
+HOLD_NARROW_SEGMENT = 113.5   # with MHOLD, v_sc starts at its running mean at typical
 HOLD_NARROW_WIDTH = 0.35
 R2_UNITS = 13        # res_generic_po, v_c down to v_sc
 R2_SEGMENTS = 10
@@ -28,9 +28,10 @@ SEGMENT_GAP = 0.5
 CORNER_SQUARES = 0.56
 
 # POLY BODY CAPACITANCE
-# The kit's resistor models have no capacitance to substrate, so each unit gets
-# an estimated load, half at each end: poly over field at 106 aF/um2 and
-# 55 aF/um of edge (Magic's sky130A extraction rules). It goes once drawn.
+# The kit's res_generic_po model has no capacitance to substrate and res_high_po
+# carries the area term only, so each unit gets an estimated load, half at each
+# end: poly over field at 106 aF/um2 and 55 aF/um of edge (Magic's sky130A
+# extraction rules). It goes once drawn.
 POLY_AREA_AF = 106
 POLY_EDGE_AF = 55
 
@@ -46,8 +47,8 @@ HOLD_NARROW_LENGTH = electrical_length(HOLD_NARROW_SEGMENTS, HOLD_NARROW_SEGMENT
 R2_LENGTH = electrical_length(R2_SEGMENTS, R2_SEGMENT, R2_WIDTH)
 
 
-def body_capacitance_ff(width, length):
-    return (POLY_AREA_AF * width * length + 2 * POLY_EDGE_AF * length) / 1000
+def body_capacitance_ff(width, length, area=True):
+    return ((POLY_AREA_AF * width * length if area else 0) + 2 * POLY_EDGE_AF * length) / 1000
 
 
 def label(x, y, net, count):
@@ -90,7 +91,7 @@ def schematic():
         lines.append(f"C {{devices/{kind}.sym}} -400 {-600 + 30 * number} 0 0 {{name=p{number} lab={net}}}")
     count = series_string(lines, 0, "R1", R1_UNITS, 0, "vss", "v_r", "res_high_po_1p41",
                           f"L={R1_LENGTH} model=res_high_po_1p41", body="vss",
-                          load_ff=body_capacitance_ff(R1_WIDTH, R1_LENGTH))
+                          load_ff=body_capacitance_ff(R1_WIDTH, R1_LENGTH, area=False))
 
     # HOLD RESISTOR
     # While hold is asserted the C2 branch current returns through this string

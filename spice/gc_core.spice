@@ -1,6 +1,6 @@
 * groundclock analog core
 
-.subckt gc_core vdd vss ibias clk chop_q bias_hi hold hold_b clk_ring
+.subckt gc_core vdd vss ibias clk chop_q bias_hi hold hold_b park park_b clk_ring
 * BIAS AND REFERENCE
 xbias vdd vss ibias vbp vbpc vbnc gc_bias
 xisrc vdd vss vbp vbpc chop chop_b v_r v_c gc_isrc
@@ -8,7 +8,7 @@ xrref vss v_r v_c v_sc v_tap gc_rref
 xc2 vdd vss v_sc v_tap p1 p1b p2 hold gc_c2
 
 * LOOP
-xota vdd vss ibias vbp vbpc vbnc v_c v_r v_ctrl v_mid bias_hi hold hold_b gc_ota
+xota vdd vss ibias vbp vbpc vbnc v_c v_r v_ctrl v_mid bias_hi park park_b gc_ota
 xv2i vdd vss ibias vbp v_ctrl v_mid vsp vsn gc_v2i
 xring vdd vss vsp vsn hold clk_ring gc_ring
 xphase vdd vss clk chop_q p1 p1b p2 chop chop_b gc_phase

@@ -166,145 +166,39 @@ C {devices/lab_pin.sym} 420 1650 0 1 {name=l97b lab=drive}
 C {devices/lab_pin.sym} 380 1680 0 0 {name=l98b lab=hold_b}
 C {devices/lab_pin.sym} 420 1710 0 1 {name=l99b lab=mirror}
 C {devices/lab_pin.sym} 420 1680 0 1 {name=l100b lab=vdd}
-T {WAKE SLEW PATHS} -40 2070 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MBIP L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2130 0 1 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} -20 2160 0 0 {name=l102 lab=bias_hi}
-C {devices/lab_pin.sym} 20 2190 0 1 {name=l103 lab=bias_lo}
-C {devices/lab_pin.sym} 20 2160 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2160 0 0 {name=MBIN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2130 0 1 {name=l105 lab=bias_lo}
-C {devices/lab_pin.sym} 380 2160 0 0 {name=l106 lab=bias_hi}
-C {devices/lab_pin.sym} 420 2190 0 1 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 420 2160 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2160 0 0 {name=MUTAIL L=8 W=1.4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2130 0 1 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 1180 2160 0 0 {name=l114 lab=vbp}
-C {devices/lab_pin.sym} 1220 2190 0 1 {name=l115 lab=up_tail}
-C {devices/lab_pin.sym} 1220 2160 0 1 {name=l116 lab=vdd}
-T {two slew units, always on: a switched tail kicked v_r by 30 mV when bias_hi fell} 1180 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2160 0 0 {name=MUA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2130 0 1 {name=l117 lab=up_tail}
-C {devices/lab_pin.sym} 1580 2160 0 0 {name=l118 lab=inp}
-C {devices/lab_pin.sym} 1620 2190 0 1 {name=l119 lab=up_y}
-C {devices/lab_pin.sym} 1620 2160 0 1 {name=l120 lab=up_tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2160 0 0 {name=MUB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2130 0 1 {name=l121 lab=up_tail}
-C {devices/lab_pin.sym} 1980 2160 0 0 {name=l122 lab=inn}
-C {devices/lab_pin.sym} 2020 2190 0 1 {name=l123 lab=vss}
-C {devices/lab_pin.sym} 2020 2160 0 1 {name=l124 lab=up_tail}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 2160 0 0 {name=MTREF L=16 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 2130 0 1 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 2380 2160 0 0 {name=l126 lab=vbp}
-C {devices/lab_pin.sym} 2420 2190 0 1 {name=l127 lab=tbias}
-C {devices/lab_pin.sym} 2420 2160 0 1 {name=l128 lab=vdd}
-T {threshold reference, half a slew unit, always on: switching it kicked vbp by 2 mV} 2380 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2160 0 0 {name=MTD L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2130 0 1 {name=l129 lab=tbias}
-C {devices/lab_pin.sym} 2780 2160 0 0 {name=l130 lab=tbias}
-C {devices/lab_pin.sym} 2820 2190 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 2820 2160 0 1 {name=l132 lab=vss}
-T {one unit at half the former reference current, so MUT and MDT keep their currents} 2780 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MUT L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2370 0 1 {name=l133 lab=up_y}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l134 lab=tbias}
-C {devices/lab_pin.sym} 20 2430 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 20 2400 0 1 {name=l136 lab=vss}
-T {a quarter of the tail: pushes only past about 50 mV} -20 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MUP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2370 0 1 {name=l137 lab=up_d}
-C {devices/lab_pin.sym} 380 2400 0 0 {name=l138 lab=vbnc}
-C {devices/lab_pin.sym} 420 2430 0 1 {name=l139 lab=up_y}
-C {devices/lab_pin.sym} 420 2400 0 1 {name=l140 lab=vss}
-T {passes the deficit only} 380 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MUPD L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2370 0 1 {name=l141 lab=vdd}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=l142 lab=up_d}
-C {devices/lab_pin.sym} 820 2430 0 1 {name=l143 lab=up_d}
-C {devices/lab_pin.sym} 820 2400 0 1 {name=l144 lab=vdd}
-T {one mirror, as the down path} 780 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=MUPO L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2370 0 1 {name=l145 lab=vdd}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=l146 lab=up_d}
-C {devices/lab_pin.sym} 1220 2430 0 1 {name=l147 lab=drive}
-C {devices/lab_pin.sym} 1220 2400 0 1 {name=l148 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MDTAIL L=8 W=1.4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2370 0 1 {name=l153 lab=vdd}
-C {devices/lab_pin.sym} 1980 2400 0 0 {name=l154 lab=vbp}
-C {devices/lab_pin.sym} 2020 2430 0 1 {name=l155 lab=down_tail}
-C {devices/lab_pin.sym} 2020 2400 0 1 {name=l156 lab=vdd}
-T {two slew units, always on like the up tail} 1980 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2400 0 0 {name=MDA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 2370 0 1 {name=l157 lab=down_tail}
-C {devices/lab_pin.sym} 2380 2400 0 0 {name=l158 lab=inp}
-C {devices/lab_pin.sym} 2420 2430 0 1 {name=l159 lab=down_y}
-C {devices/lab_pin.sym} 2420 2400 0 1 {name=l160 lab=down_tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 2400 0 0 {name=MDB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2820 2370 0 1 {name=l161 lab=down_tail}
-C {devices/lab_pin.sym} 2780 2400 0 0 {name=l162 lab=inn}
-C {devices/lab_pin.sym} 2820 2430 0 1 {name=l163 lab=vss}
-C {devices/lab_pin.sym} 2820 2400 0 1 {name=l164 lab=down_tail}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=MDT L=4 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2610 0 1 {name=l165 lab=down_y}
-C {devices/lab_pin.sym} -20 2640 0 0 {name=l166 lab=tbias}
-C {devices/lab_pin.sym} 20 2670 0 1 {name=l167 lab=vss}
-C {devices/lab_pin.sym} 20 2640 0 1 {name=l168 lab=vss}
-T {three quarters of the tail: sinks only past about 50 mV} -20 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2640 0 0 {name=MDMD L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2610 0 1 {name=l169 lab=down_y}
-C {devices/lab_pin.sym} 380 2640 0 0 {name=l170 lab=down_y}
-C {devices/lab_pin.sym} 420 2670 0 1 {name=l171 lab=vss}
-C {devices/lab_pin.sym} 420 2640 0 1 {name=l172 lab=vss}
-T {high Vgs keeps the threshold device saturated} 380 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2640 0 0 {name=MDMO L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2610 0 1 {name=l173 lab=drive}
-C {devices/lab_pin.sym} 780 2640 0 0 {name=l174 lab=down_y}
-C {devices/lab_pin.sym} 820 2670 0 1 {name=l175 lab=vss}
-C {devices/lab_pin.sym} 820 2640 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2640 0 0 {name=MTOFF L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2610 0 1 {name=l177 lab=tbias}
-C {devices/lab_pin.sym} 1180 2640 0 0 {name=l178 lab=bias_lo}
-C {devices/lab_pin.sym} 1220 2670 0 1 {name=l179 lab=vss}
-C {devices/lab_pin.sym} 1220 2640 0 1 {name=l180 lab=vss}
-T {idle paths held off: at 70 C the leak of a floating tbias reached the output} 1180 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2640 0 0 {name=MUOFF L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2610 0 1 {name=l181 lab=vdd}
-C {devices/lab_pin.sym} 1580 2640 0 0 {name=l182 lab=bias_hi}
-C {devices/lab_pin.sym} 1620 2670 0 1 {name=l183 lab=up_d}
-C {devices/lab_pin.sym} 1620 2640 0 1 {name=l184 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2640 0 0 {name=MDOFF L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2610 0 1 {name=l185 lab=down_y}
-C {devices/lab_pin.sym} 1980 2640 0 0 {name=l186 lab=bias_lo}
-C {devices/lab_pin.sym} 2020 2670 0 1 {name=l187 lab=vss}
-C {devices/lab_pin.sym} 2020 2640 0 1 {name=l188 lab=vss}
 T {OUTPUT SWITCH, PRESET AND C1} -40 3030 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3120 0 0 {name=MONN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3120 0 0 {name=MONN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3090 0 1 {name=l189 lab=drive}
 C {devices/lab_pin.sym} -20 3120 0 0 {name=l190 lab=hold_b}
 C {devices/lab_pin.sym} 20 3150 0 1 {name=l191 lab=out}
 C {devices/lab_pin.sym} 20 3120 0 1 {name=l192 lab=vss}
-T {opens the output while hold} -20 3170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=MONP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {opens the output until ready. Minimum size: charge kicks v_ctrl on release} -20 3170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3120 0 0 {name=MONP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 3090 0 1 {name=l193 lab=out}
 C {devices/lab_pin.sym} 380 3120 0 0 {name=l194 lab=hold}
 C {devices/lab_pin.sym} 420 3150 0 1 {name=l195 lab=drive}
 C {devices/lab_pin.sym} 420 3120 0 1 {name=l196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3120 0 0 {name=MPRN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3120 0 0 {name=MPRN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 3090 0 1 {name=l197 lab=v_mid}
 C {devices/lab_pin.sym} 780 3120 0 0 {name=l198 lab=hold}
 C {devices/lab_pin.sym} 820 3150 0 1 {name=l199 lab=out}
 C {devices/lab_pin.sym} 820 3120 0 1 {name=l200 lab=vss}
-T {preset to v_mid} 780 3170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3120 0 0 {name=MPRP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {preset to v_mid. Minimum size: charge kicks v_mid, which sets the V-to-I too} 780 3170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3120 0 0 {name=MPRP L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 3090 0 1 {name=l201 lab=out}
 C {devices/lab_pin.sym} 1180 3120 0 0 {name=l202 lab=hold_b}
 C {devices/lab_pin.sym} 1220 3150 0 1 {name=l203 lab=v_mid}
 C {devices/lab_pin.sym} 1220 3120 0 1 {name=l204 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3120 0 0 {name=C1A model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 3090 0 0 {name=l205 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3120 0 0 {name=C1A model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 3090 0 0 {name=l205 lab=c1top}
 C {devices/lab_pin.sym} 1600 3150 0 0 {name=l206 lab=vss}
-T {C1, top plate on out} 1580 3170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 2000 3120 0 0 {name=C1B model=cap_mim_m3_2 W=19 L=19 MF=1 spiceprefix=X}
+T {C1, about 1.1 pF with C1B} 1580 3170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2000 3120 0 0 {name=C1B model=cap_mim_m3_2 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 3090 0 0 {name=l207 lab=vss}
-C {devices/lab_pin.sym} 2000 3150 0 0 {name=l208 lab=out}
-T {stacked over C1A, bottom plate on out} 1980 3170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2000 3150 0 0 {name=l208 lab=c1top}
+T {stacked over C1A} 1980 3170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 3120 0 0 {name=RZ L=3300 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 3090 0 0 {name=l209 lab=out}
+C {devices/lab_pin.sym} 2400 3150 0 0 {name=l210 lab=c1top}
+C {devices/lab_pin.sym} 2380 3120 0 0 {name=l211 lab=vss}
+T {about 3 Mohm: R_z C1 near the v_sc pole of about three clk periods; high_po like R1, so the zero follows the corner as the pole does} 2380 3170 0 0 0.2 0.2 {}

@@ -66,18 +66,18 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l37 lab=p2_int}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l38 lab=d1}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 300 0 0 {name=R1 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 300 0 0 {name=R1 L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l41 lab=p1_int}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l42 lab=r1}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l43 lab=vss}
-T {RC sets the gap, so it hardly follows vdd} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MPD1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {RC sets the gap, about 8 ns at typical} 1640 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MPD1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 330 0 0 {name=l44 lab=d1_b}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l45 lab=r1}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l47 lab=vdd}
-T {long devices, little crowbar on the RC edge} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MND1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L=0.5 for a sharper threshold than L=1: the gap follows vdd less, with about the same crowbar current} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MND1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l48 lab=d1_b}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l49 lab=r1}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l50 lab=vss}
@@ -92,16 +92,16 @@ C {devices/lab_pin.sym} 820 570 0 0 {name=l56 lab=d1}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l57 lab=d1_b}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 600 0 0 {name=R2 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 600 0 0 {name=R2 L=560 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l60 lab=p2_int}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l61 lab=r2}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPD2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MPD2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l63 lab=d2_b}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l64 lab=r2}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MND2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MND2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l67 lab=d2_b}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l68 lab=r2}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l69 lab=vss}

@@ -109,6 +109,48 @@ echo "chop_overlap_fall_ns = $&overlap_fall"
 echo "chop_overlap_ns = $&overlap"
 echo "p1_fraction = $&fraction"
 echo "idd_na = $&idd"
+
+* P1 FRACTION ACROSS THE SUPPLY
+* The same process and temperature at 1.62, 1.8 and 1.98 V. C2's share moves f by about
+* 0.4 times the change in p1 fraction, so the drift from 1.8 V is the supply term of k.
+* The loop's vectors live in the const plot, which every later run can see.
+setplot const
+let supplies = vector(3)
+let supplies[0] = 1.62
+let supplies[1] = 1.8
+let supplies[2] = 1.98
+let fractions = vector(3)
+let step = 0
+while step < 3
+  let supply = supplies[step]
+  alterparam vdd = $&supply
+  reset
+  tran 0.1n 6u
+  let half = v(vdd)[length(time) - 1] / 2
+  let rise_at = -1
+  let fall_at = -1
+  let next_at = -1
+  meas tran rise_at when v(p1)=half rise=1 td=4.4u
+  meas tran fall_at when v(p1)=half fall=1 td=4.9u
+  meas tran next_at when v(p1)=half rise=1 td=5.4u
+  if rise_at < 4.4e-6 | fall_at < 4.9e-6 | next_at < 5.4e-6
+    echo "error: a p1 edge is missing at $&supply V"
+    quit 1
+  end
+  let fractions[step] = (fall_at - rise_at) / (next_at - rise_at)
+  let step = step + 1
+end
+let drift_low = abs(fractions[0] - fractions[1])
+let drift_high = abs(fractions[2] - fractions[1])
+let drift = drift_low
+if drift_high gt drift_low
+  let drift = drift_high
+end
+let fraction_low = fractions[0]
+let fraction_high = fractions[2]
+echo "p1_fraction_1v62 = $&fraction_low"
+echo "p1_fraction_1v98 = $&fraction_high"
+echo "p1_fraction_supply_drift = $&drift"
 .endc
 
 .end

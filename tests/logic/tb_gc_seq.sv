@@ -3,8 +3,8 @@
 
 module tb_gc_seq;
 
-  localparam int N1 = 16;
-  localparam int N2 = 24;
+  localparam int N1 = 8;
+  localparam int N2 = 12;
 
   logic clk_ring;
   logic rst_n;

@@ -15,11 +15,12 @@ The design is carried over from a 0.18 um circuit at 0.77 V (Xiao et al., "Desig
     ibias ─► gc_bias ─┬─► gc_isrc ══ chop ══╦═► v_r ─ R1 ─ vss                   (gc_rref)
                       │                      ╚═► v_c ─ R2 ─ v_sc ─ C3, C2 switched  (gc_rref, gc_c2)
                       │          v_r, v_c ─► gc_ota ─► v_ctrl on C1 ─► gc_v2i ─► gc_ring ─► clk_ring
-                      └─► OTA, V-to-I and ring biases         bias_hi ▲                     │
+                      └─► OTA, V-to-I and ring biases            park ▲                     │
     rst_n ─► gc_seq (SystemVerilog, kit cells) ◄──────────────────────────────────────────────┘
              gc_seq ─► clk (divide by two) ─► output buffer ─► pin clk, and gc_phase ─► p1, p1b, p2 ─► gc_c2
              gc_seq ─► chop ─► gc_phase ─► chop, chop_b (make before break) ─► gc_isrc
-             gc_seq ─► bias_hi, ready;  rst_n ─► hold (gates only) ─► gc_ota, gc_c2, gc_ring
+             gc_seq ─► ready ─► inverter ─► park (OTA output on its preset until ready) ─► gc_ota
+             rst_n ─► hold (gates only) ─► gc_c2, gc_ring
 
 ## Ports
 
@@ -39,22 +40,25 @@ Every figure below comes from the schematic (transistor-level leaves, the sequen
 | Row | Limit | Typical | Slow | Fast | Command |
 |---|---|---|---|---|---|
 | rc_freq_typ (project row) | 0.97 to 1.03 MHz | 0.9825 MHz | | | `signoff sim signoff/groundclock.toml rref --corner typical` |
-| idd | 3.0 uA | 2.26 uA | (1.91 uA) | (2.96 uA) | `signoff sim signoff/groundclock.toml clock --corner typical,slow,fast -j 3` |
+| idd | 3.0 uA | 2.08 uA | (1.71 uA) | (2.87 uA) | `signoff sim signoff/groundclock.toml clock --corner typical,slow,fast -j 3` |
 | freq_typ, rc_error, duty, lock_ripple | | no figure | no figure | no figure | the same: the loop does not settle inside the 36 us run |
 | supply_dev, temp_dev, wake, loop_settle, mismatch rows | | no figure in CI: the loop does not settle inside the run | | | `signoff sim ... pvt`, `wake`, `chop_mm` |
-| ota_pm (min of both modes) | 60 deg | 74.0 | 73.3 | 73.4 | `signoff sim signoff/groundclock.toml ota --corner typical,slow,fast --samples 0 -j 3` |
-| ota_gm, ota_gm_hi | 0.30 to 0.42 uS | 0.359, 0.359 | 0.359, 0.359 | 0.343, 0.343 | the same |
-| ota_vos, ota_vos_hi | ±0.2 mV | 0.00, 0.00 | +0.04, +0.04 | −0.02, −0.03 | the same |
+| ota_pm (min of both modes) | 60 deg | 113.4 | 114.7 | 107.2 | `signoff sim signoff/groundclock.toml ota --corner typical,slow,fast --samples 0 -j 3` |
+| ota_gm, ota_gm_hi | 0.30 to 0.42 uS | 0.358, 0.358 | 0.359, 0.359 | 0.343, 0.343 | the same |
+| ota_vos, ota_vos_hi | ±0.2 mV | 0.00, 0.00 | +0.04, +0.04 | −0.02, −0.02 | the same |
+| ota_zero (R_z C1) | 1.5 to 5 us | 3.21 us | 3.93 us | 2.55 us | the same |
 | ota_fold, ota_tail_vds | 0.333, 0.3 V | 0.527, 1.15 V | 0.531, 0.87 V | 0.546, 1.47 V | the same |
-| ota_vbp_kick | 0.5 mV | 0.08 mV | 0.09 mV | 0.08 mV | `signoff sim signoff/groundclock.toml ota_kick --corner typical,slow,fast -j 3` |
-| ota_bias_settle | 5 us | 7.8 to 14.4 us over the corners (unmet) | | | the same |
-| vco_kv_min, vco_kv_max | 4 to 5 per volt | 3.42 to 4.99 (unmet) | 4.04 to 6.21 (unmet) | 2.41 to 3.71 (unmet) | `signoff sim signoff/groundclock.toml vco --corner typical,slow,fast -j 3` |
-| vco_preset | ±2% | −1.9% worst | +11.6% (unmet) | −10.8% (unmet) | the same |
+| ota_vbp_kick | 0.5 mV | under 0.001 mV | under 0.001 mV | under 0.001 mV | `signoff sim signoff/groundclock.toml ota_kick --corner typical,slow,fast -j 3` |
+| ota_bias_settle | 5 us | 12.8 to 15.2 us over the corners (unmet) | | | the same as ota_pm |
+| vco_kv_min, vco_kv_max | 4 to 5 per volt | 4.53 to 4.78 | 4.33 to 4.56 | 4.21 to 4.61 | `signoff sim signoff/groundclock.toml vco --corner typical,slow,fast -j 3` |
+| vco_preset | ±2% | −1.4 to +1.8% | −6.7 to +2.3% (unmet) | +2.3 to +3.0% (unmet) | the same |
 | vco_lock, vco_f_min, vco_f_max, vco_monotonic | | met | met | met | the same |
+| chop_overlap, chop_on_off | ±0.05%, ±0.1% | 0.0007%, 0.007% | 0.0010%, 0.012% | 0.0004%, 0.004% | `signoff sim signoff/groundclock.toml chop --corner typical,slow,fast -j 3` |
+| phase_gap, p1_supply | 5 to 20 ns, 1.2e-3 | 7.9 ns, 0.72e-3 | 11.9 ns, 1.41e-3 (unmet) | 5.7 ns, 0.33e-3 | `signoff sim signoff/groundclock.toml phase --corner typical,slow,fast -j 3` |
 | logic_bench, logic_reset | 0 | 0, 0 | | | `make logic-test` (Icarus, RTL and gate netlist) |
 | model rows, flow rows | | not built | | | |
 
-The clock runs at typical start within 0.7% of lock, dip to 0.9957 MHz at 19 us and are back at 1.0001 MHz, still rising, when the 36 us run ends, which is short of the settling check. At slow and fast the V-to-I's gain and preset move the loop's crossover and start point, and the clock is still moving when the run ends. What is unmet or not built is in `signoff/pending`, with the reason for each row.
+In the 36 us runs the clock at typical starts at 1.0006 MHz, falls to 0.989 MHz when the loop starts at the end of its park, and rises to 0.9965 MHz at 25 us before easing to 0.9956 MHz, which is short of the settling check. At slow the loop starts 7% low, because the V-to-I's preset misses there, and overshoots by about 2%; at fast it approaches from 1.29 MHz and is flat at 1.2953 MHz only over the last 3 us. What is unmet or not built is in `signoff/pending`, with the reason for each row.
 
 ## Using it
 
@@ -73,10 +77,10 @@ The project needs these tools on the machine: ngspice, xschem, Yosys, Icarus Ver
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics (gc_rref.sch is typed out by scripts/type_rref.py) |
+| xschem/ | leaf cells as xschem schematics (gc_rref.sch and gc_v2i.sch are typed out by scripts/type_rref.py and scripts/type_v2i.py) |
 | spice/ | gc_core and groundclock, the levels above the leaves |
 | rtl/ | gc_seq in SystemVerilog |
-| scripts/ | synthesis, the gate-netlist-to-SPICE converter, the resistor-array typist, the logic bench runner |
+| scripts/ | synthesis, the gate-netlist-to-SPICE converter, the resistor-array and V-to-I typists, the logic bench runner |
 | benches/ | top-level benches (clock, pvt, wake, ota), the R1, R2 and C2 bench (rref) and block benches |
 | groundclock/ | Python measurements of clock records |
 | tests/ | pytest tests, Icarus benches, test inputs and planted faults |

@@ -35,7 +35,7 @@ Every figure is from the schematic, on the netlists of the working tree on Fri D
 - gc_rref is uncommitted, with a new hold string (two wide 1.41 um units, then three straight 0.35 um units).
 - gc_c2 is uncommitted, with the hold switch MHOLD at L = 0.15 um.
 
-The OTA, VCO and hold figures will move if these blocks change before they are committed. For reference, the last column of each table is the same benches at the locked corners on a copy of the same netlists (`signoff sim signoff/crossings.toml ota vco phase seq rref --corner typical,slow,fast -j 2`, run straight after).
+The OTA, VCO and hold figures will move if these blocks change before they are committed. Since then the V-to-I has become the exponential one typed by scripts/type_v2i.py, the OTA has lost its slew paths and gained the zero resistor, the hold string and the phase generator's inverters have changed, and none of that has been run at the crossings yet. For reference, the last column of each table is the same benches at the locked corners on a copy of the same netlists (`signoff sim signoff/crossings.toml ota vco phase seq rref --corner typical,slow,fast -j 2`, run straight after).
 
 ## OTA (ota bench)
 

@@ -120,7 +120,7 @@ A third round of kicks and self-disabling start-up paths on the load-mirror gate
 While hold is asserted the C2 branch current returns through MHOLD and the hold string, whose ratio to R1 − R2 sets where v_sc starts. With the string in res_high_po 1.41 um alone the effective ratio (a DC operating point of bias, sources, resistors and C2 with hold asserted) was 1.043 at typical, 1.096 at slow and 1.056 at fast, because the ss and ff poly widths move R2 and so R1 − R2 by less than any single material. After release v_sc relaxes to its running value and the OTA integrates the difference, which moved clk by about 2% at slow. Now 70% of the string is res_high_po 0.35 um, whose width moves with the corner poly like R2, and MHOLD is at minimum length, which halves its 2 mV drop: 1.043, 1.077 and 1.075. Every usable kit resistor has a positive temperature coefficient (res_high_po +514 ppm/K, res_generic_po +892, diffusion +1422) while R1 − R2 is flat, so the string stays 1.5% low at 0 C and 2.2% high at 70 C, and no series mix of kit resistors meets ±1% at all corners.
 
 ## V-to-I: a fourth round met the gain and missed the current
-An exponential V-to-I whose divider is a 2.9 MOhm poly string over two MOS devices at zero drain-source voltage, with both ends driven by flipped voltage followers, met Kv/f of 4.33 to 4.78 per volt at every corner and supply (vco bench) and answered a 10 mV step on v_ctrl within 0.9 us. It drew 510 nA with the ring at typical against 378 nA, and the whole circuit 3.19 uA at fast against the 3 uA limit (clock run, 36 us). Its preset missed by −6.7% at slow and 1.62 V. The followers take most of the current, because they are sized for f_max at slow. The degenerated V-to-I stays in the design. The fourth round's generator is kept outside the repository and its figures here.
+An exponential V-to-I whose divider is a 2.9 MOhm poly string over two MOS devices at zero drain-source voltage, with both ends driven by flipped voltage followers, met Kv/f of 4.33 to 4.78 per volt at every corner and supply (vco bench) and answered a 10 mV step on v_ctrl within 0.9 us. It drew 510 nA with the ring at typical against 378 nA, and the whole circuit 3.19 uA at fast against the 3 uA limit (clock run, 36 us). Its preset missed by −6.7% at slow and 1.62 V. The followers take most of the current, because they are sized for f_max at slow. The degenerated V-to-I stayed in the design until the OTA's slew paths were removed (below); the fourth round is now typed by scripts/type_v2i.py.
 
 ## Loop: more gain made it ring
 Halving C1 to one 19 x 19 um MIM roughly doubles the loop gain. In whole-circuit clock runs at typical (36 us, inner nodes saved) the frequency then swung +1.0%, −1.2% and +0.4% about its final value with a period near 35 us, and at slow it overshot by 6%, so neither settled sooner than with C1 at 1.49 pF. A resistor in series with C1 damped it: with 6.7 MOhm and C1 at 0.5 pF, both ideal, typical stayed within 0.03% of its final value from 27 us and fast from 20 us. In res_high_po that resistor would be about 6 mm of 0.35 um strip with about 0.9 pF of body capacitance, which puts a pole on v_ctrl near the crossover and cancels the zero. In one of these runs v_sc followed the frequency about 5 us late, against about 3 us from the charge balance of C2, C3 and R2's body, and the cause was not found. C1 stays at 1.49 pF with no zero for now.
@@ -130,3 +130,33 @@ At slow the clock runs at about 0.85 MHz and chopping starts near 14.7 us, so a 
 
 ## OTA bench: a fourth copy made the transient crawl
 The bias_hi step was first added to the ota bench as a fourth OTA copy beside the power-up copy. Under the sign-off's start-up file (ngbehavior=hsa) the typical and slow transients then ran for more than 20 minutes, while the same deck ran in 20 s without that file, and in 17 to 19 s with either the power-up copy or the step copy left out. The cause inside ngspice's time-step control was not found. The step has its own short deck, benches/blocks/ota_kick.sp, and the ota bench takes under 4 minutes again.
+
+## Loop: the presets kicked the loop at every release
+With the OTA integrating from the moment hold fell, every error in the starting state went straight into C1: v_sc preset 4.3% above its running mean at typical and 7 to 8% at slow and fast (hold string), the sawtooth building up on v_sc, and the make-before-break offset before chopping started. In a loop surrogate (the real bias, sources, resistors, C2, OTA and phase generator with an ideal exponential VCO, plain ngspice, 40 us in 30 s) the hold preset alone moved clk by +3% at typical and +8% at slow before the loop pulled it back. The OTA's output now stays parked on its v_mid preset until ready, so v_sc settles on the running clock first and the loop starts with the true frequency error. The park is the OTA's hold input driven from the inverse of ready (one inverter beside the sequencer), and the sequencer's counts went from 16 and 24 ring cycles to 8 and 12, so the park lasts six clk periods, about two v_sc time constants.
+
+## OTA: the wake slew paths only drew current
+With the loop parked until ready, the slew paths that bias_hi enabled never acted on C1: bias_hi falls two clk periods before ready. They drew about 300 nA of the OTA's 408 nA at typical (operating point of gc_bias and gc_ota, inputs balanced), 315 nA at fast, because their tails ran all the time to avoid a kick when bias_hi fell. They are removed, bias_hi is left unconnected in gc_ota, and the ota bench still reads gm, offset and phase margin in both modes, now equal by construction. The planted fault on the threshold reference went with them.
+
+## V-to-I: the fourth round back in
+The current freed by the slew paths pays for the exponential V-to-I of the fourth round (entry above): Kv/f 4.21 to 4.78 per volt at every corner and supply, presets −1.4 to +1.8% at typical, +2.3 to +3.0% at fast and −6.7 to +2.3% at slow (vco bench), and the whole circuit draws 2.87 uA at fast (clock bench, 36 us). Its preset at slow and 1.62 V stays open under vco_preset.
+
+## OTA: the preset switches kicked v_mid on release
+In the round-four V-to-I, v_mid is also the reference of the followers, so any charge on v_mid moves the ring. When the park ended, the W=2 and W=4 preset switches injected enough charge to pull v_mid down 6 mV for about half a microsecond, and clk fell 2.7% for two periods (whole-circuit probe at typical, inner nodes saved). At minimum width the dip is 1.6 mV and the output switches share less charge with v_ctrl as well. An NMOS-only preset was worse (3.9 mV).
+
+## Loop: the zero
+The v_sc pole sits about three clk periods out at every corner (2.3 us at fast, 3 us at typical, 3.5 us at slow: surrogate runs with the VCO held open and a 1% frequency step), because it is the charge balance of C2 against C3, R2's body and the OTA input. A resistor in series with C1 puts the zero on it. In res_xhigh_po its body is small, but ngspice applies none of that model's drift (entry above), so R_z is res_high_po 0.35 um like R1, and R_z C1 then follows the corner as the pole does: 2.55, 3.21 and 3.93 us at fast, typical and slow (ota bench, row ota_zero). The kit model puts its area capacitance, about 60 fF, at each end. A zero well beyond the pole (R_z C1 of 4.6 us) left a slow closed-loop pole near the zero, and clk crept towards its final value for more than 20 us after the first approach.
+
+## Reference: R1's body capacitance was counted twice
+The type script loaded every R1 unit with an estimated area and edge capacitance, but the kit's res_high_po model already carries the area term at its ends. R1 now gets the edge term only; R2 (res_generic_po, no capacitance in its model) keeps both. The change moved the locked frequency by +0.3% at typical and +0.6% at fast (whole-circuit clock runs), because it changes how v_r recovers after each chopping edge, which is the lock shift of design review L3.
+
+## Chopping: the make-before-break switches joined v_r and v_c
+With the old drain switches, chopping on against chopping off moved the locked frequency by +0.53% at typical with matched sources, and doubling the overlap added +0.35% at typical, +0.33% at slow and +0.28% at fast (loop surrogate). During the 2 to 6 ns overlap the four NMOS switches conduct about 1 mV of branch difference, and their channel charge adds to it: switches eight times weaker still gave +0.29%. The same charge makes the start of chopping a step in the lock point, which the proportional path of the zero turns into a dip of about 1% when the loop starts. benches/blocks/chop.sp now measures both shifts on the front end with an ideal VCO (rows chop_overlap and chop_on_off); with the drain switches it read 0.54% and 0.94% at fast.
+
+## Chopping: steering cascodes instead of drain switches
+Each source now steers its current through one of two lvt cascodes (W=1, L=0.5), one to v_r and one to v_c, so no switch ever joins the branches. Taking the cascode gates straight from vbpc made vbpc, which the OTA shares, jump 140 mV at each chop edge and moved f by 0.34%, so gc_isrc takes vbpc through about 460 kOhm and 0.85 pF (0.05% with 0.2 pF). A PMOS pull-down stalled short of vbpc at 1.62 V and 0 C, where vbpc sits near the PMOS threshold, and the mirror's headroom dipped from 0.42 to 0.27 V each period; an NMOS pulls the gates down instead. The chop bench then reads an overlap shift of 0.0004 to 0.0010% and an on-off shift of 0.004 to 0.012% at the three corners, and a 1.9 mV source mismatch moved f by −0.025% with chopping against 7.7% without (loop surrogate at typical). With the OTA's zero the front end at slow still drifted by 0.03 to 0.04% between its two windows at 50 us, so the bench's runs are 70 us. The whole circuit at fast drew 1.808 uA against 1.810 uA over the same window with the old switches.
+
+## Loop: half the C1 rang
+With C1 at about 0.5 pF behind 5.5 MOhm (the same zero, twice the gain) the whole circuit rang with a period near 20 us at all three corners (clock runs, 36 us: 0.78 to 0.88 MHz at slow, ±1% at typical, 1.27 to 1.36 MHz at fast), and 0.63 pF behind 4.3 MOhm overshot by 2.2% at slow. C1 stays at about 1.1 pF behind 2.9 MOhm, where typical and fast reached their final values without ringing in the same bench with the drain switches. The ringing was first read as an effect of the steering cascodes, because the smaller C1 had been left in the working copy; it showed with the drain switches as well (the clock bench of an interrupted full sign-off run).
+
+## Phase generator: the gaps followed vdd
+The RC threshold inverters at L=1 switched late and slowly, so the p1 fraction moved by 0.99e-3 at typical and 1.65e-3 at slow between 1.8 V and either end of the supply (phase bench). At L=0.5, with the RC resistors from 500 to 560 um to keep the gap near 8 ns, it moves 0.72e-3 at typical, 1.41e-3 at slow and 0.33e-3 at fast for the same current. At r = 2 (−0.42 per unit of p1 fraction, −0.37 measured by doubling the RC) the slow figure is 0.052 to 0.059% of f against a 0.05% share of the supply budget (row p1_supply, pending). Gaps from ring taps are not built.
