@@ -29,18 +29,18 @@ The design is carried over from a 0.18 um circuit at 0.77 V (Xiao et al., "Desig
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | ibias | input | 100 nA sunk from an external source on vdd into an NMOS diode |
-| rst_n | input | active low; presets C1 and v_sc, stops the ring and holds the sequencer in reset |
+| rst_n | input | active low; presets C1 and v_sc, stops the ring and holds the sequencer in reset. After power-up it must be held low for at least 200 us once vdd is within 1.62 to 1.98 V, so that C1 reaches its v_mid preset. A shorter reset, or none, starts the clock late and far from lock, and fails the wake row at the slow corner |
 | clk | output | 1.00 MHz, rail to rail, from a sky130_fd_sc_hd__buf_2 |
 | ready | output | high once chopping is enabled |
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level leaves, the sequencer as kit cells from its synthesised gate netlist, estimated wire loads), from `signoff sim` runs of this design; nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low). Reset is released at 1 us. Each command below reproduces its rows at the three corners.
+Every figure below comes from the schematic (transistor-level leaves, the sequencer as kit cells from its synthesised gate netlist, estimated wire loads), from `signoff sim` runs of this design; nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low). Every run starts from the operating point with reset asserted, the state that a long reset reaches, and releases reset at 1 us. Each command below reproduces its rows at the three corners.
 
 | Row | Limit | Typical | Slow | Fast | Command |
 |---|---|---|---|---|---|
 | rc_freq_typ (project row) | 0.97 to 1.03 MHz | 0.9825 MHz | | | `signoff sim signoff/groundclock.toml rref --corner typical` |
-| idd | 3.0 uA | 2.08 uA | (1.71 uA) | (2.87 uA) | `signoff sim signoff/groundclock.toml clock --corner typical,slow,fast -j 3` |
+| idd (clk loaded by one sky130_fd_sc_hd__buf_1 input and 20 fF) | 3.0 uA | 2.08 uA | (1.71 uA) | (2.87 uA, untrimmed clock near 1.3 MHz) | `signoff sim signoff/groundclock.toml clock --corner typical,slow,fast -j 3` |
 | freq_typ, rc_error, duty, lock_ripple | | no figure | no figure | no figure | the same: the loop does not settle inside the 36 us run |
 | supply_dev, temp_dev, wake, loop_settle, mismatch rows | | no figure in CI: the loop does not settle inside the run | | | `signoff sim ... pvt`, `wake`, `chop_mm` |
 | ota_pm (min of both modes) | 60 deg | 113.4 | 114.7 | 107.2 | `signoff sim signoff/groundclock.toml ota --corner typical,slow,fast --samples 0 -j 3` |
@@ -56,9 +56,11 @@ Every figure below comes from the schematic (transistor-level leaves, the sequen
 | chop_overlap, chop_on_off | ±0.05%, ±0.1% | 0.0007%, 0.007% | 0.0010%, 0.012% | 0.0004%, 0.004% | `signoff sim signoff/groundclock.toml chop --corner typical,slow,fast -j 3` |
 | phase_gap, p1_supply | 5 to 20 ns, 1.2e-3 | 7.9 ns, 0.72e-3 | 11.9 ns, 1.41e-3 (unmet) | 5.7 ns, 0.33e-3 | `signoff sim signoff/groundclock.toml phase --corner typical,slow,fast -j 3` |
 | logic_bench, logic_reset | 0 | 0, 0 | | | `make logic-test` (Icarus, RTL and gate netlist) |
-| model rows, flow rows | | not built | | | |
+| model_error | ±0.5% | not built | | | |
+| model_sigma | 1% | missed by the circuit: the OTA's offset alone gives about 1.3% (σ(Vos) 1.86 mV from 30 fixed-seed ota samples at typical, at about 0.7% per mV). The model is not built | | | |
+| flow rows | | not built | | | |
 
-In the 36 us runs the clock at typical starts at 1.0006 MHz, falls to 0.989 MHz when the loop starts at the end of its park, and rises to 0.9965 MHz at 25 us before easing to 0.9956 MHz, which is short of the settling check. At slow the loop starts 7% low, because the V-to-I's preset misses there, and overshoots by about 2%; at fast it approaches from 1.29 MHz and is flat at 1.2953 MHz only over the last 3 us. What is unmet or not built is in `signoff/pending`, with the reason for each row.
+In the 36 us runs the clock at typical starts at 1.0006 MHz, falls to 0.989 MHz when the loop starts at the end of its park, and rises to 0.9965 MHz at 25 us before easing to 0.9956 MHz, which is short of the settling check. At slow the loop starts 7% low, because the V-to-I's preset misses there, and overshoots by about 2%; at fast it approaches from 1.29 MHz and is flat at 1.2953 MHz only over the last 3 us. A heavier clk load than the clock bench's adds its C·vdd·f to idd, so about 0.5 pF more on clk takes the typical figure past 3 uA. What is unmet or not built is in `signoff/pending`, with the reason for each row.
 
 ## Using it
 

@@ -1,6 +1,6 @@
 # groundclock datasheet
 
-groundclock is a 1.00 MHz always-on clock for SKY130 that draws under 3 uA. A ring oscillator is locked to the time constant of an on-chip resistor difference and a switched capacitor, so its frequency follows R1 − R2 and C2 rather than transistor speed, supply or temperature. The two reference current sources swap branches every clock period, and their mismatch averages out over each pair of periods.
+groundclock is a 1.00 MHz always-on clock for SKY130 that draws 2.08 uA at typical (tt, 1.8 V, 27 C) with the clk load given under Results. A ring oscillator is locked to the time constant of an on-chip resistor difference and a switched capacitor, so its frequency follows R1 − R2 and C2 rather than transistor speed, supply or temperature. The two reference current sources swap branches every clock period, and their mismatch averages out over each pair of periods.
 
 ## Operation
 
@@ -10,7 +10,7 @@ The sources (gc_isrc) drive 300 nA each into the reference branch v_r (R1 to gro
 
 with Cp the stray capacitance on C2's switched plate. The OTA (gc_ota) integrates v_c − v_r onto C1, gc_v2i converts that voltage into the starving current of a five-stage ring (gc_ring) at twice the clock rate, and the sequencer (gc_seq) divides the ring by two, so clk has 50% duty whatever the ring's own duty. gc_phase derives the non-overlapping switch phases p1 and p2 from clk, and the overlapping chop and chop_b from the sequencer's chop.
 
-At reset (rst_n low) the sequencer holds clk low, C1 is preset to v_mid (the V-to-I's estimate of the lock control voltage), v_sc is preset through a hold resistor near R1 − R2, and the ring's first node is held low. After release the ring and C2 run at once, but the OTA's output stays parked on the v_mid preset until ready rises N2 = 12 ring cycles (six clk periods) later, so that v_sc settles on the running clock before the loop acts. Chopping starts at the same edge. C1 sits behind a resistor R_z whose zero cancels the v_sc pole of about three clk periods. bias_hi still falls after N1 = 8 ring cycles but no longer drives any circuit, since the OTA's slew paths were removed.
+At reset (rst_n low) the sequencer holds clk low, C1 is preset to v_mid (the V-to-I's estimate of the lock control voltage), v_sc is preset through a hold resistor near R1 − R2, and the ring's first node is held low. After power-up, rst_n must be held low for at least 200 us once vdd is within 1.62 to 1.98 V, so that C1 reaches its v_mid preset. A shorter reset, or none, starts the clock late and far from lock, and misses the wake row (within 1% in 100 us) at the slow corner. After release the ring and C2 run at once, but the OTA's output stays parked on the v_mid preset until ready rises N2 = 12 ring cycles (six clk periods) later, so that v_sc settles on the running clock before the loop acts. Chopping starts at the same edge. C1 sits behind a resistor R_z whose zero cancels the v_sc pole of about three clk periods. bias_hi still falls after N1 = 8 ring cycles but no longer drives any circuit, since the OTA's slew paths were removed.
 
 ## Changes from the 0.18 um design
 
@@ -27,7 +27,7 @@ The design follows the ring ICO of Xiao et al. (Proc. SPIE 12506, section 3) and
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | ibias | input | 100 nA sunk from vdd into an NMOS diode |
-| rst_n | input | active-low reset and preset |
+| rst_n | input | active-low reset and preset, held low for at least 200 us once vdd is within 1.62 to 1.98 V |
 | clk | output | 1.00 MHz, rail to rail |
 | ready | output | high once chopping runs |
 
@@ -47,4 +47,4 @@ The design follows the ring ICO of Xiao et al. (Proc. SPIE 12506, section 3) and
 
 ## Results
 
-The table of every row, with the command that reproduces it, is in the README; all figures are from the schematic with estimated wire loads, from the sign-off run of this design (`signoff run signoff/groundclock.toml`, 36 us whole-circuit runs), and nothing is drawn or extracted yet. At typical the clock starts at 1.0006 MHz, falls to 0.989 MHz when the loop starts after its park and is at 0.9956 MHz when the run ends at 36 us, against 0.9825 MHz for 1/((R1 − R2) C2) of the same kit devices (rref bench). The loop has not settled to the 0.02% that the measurements require by the end of any run, so no row of the clock, supply, temperature and wake benches has a figure yet. The supply current is 2.08 uA at typical and 2.87 uA at fast, including the 100 nA bias. The OTA meets its own rows at every corner except the 5 us start-up of its bias, the V-to-I meets its gain rows at every corner and misses its preset by 6.7% at slow and 1.62 V, and the chopping edges move the lock by 0.012% or less (chop bench). The block benches at the four corner crossings in doc/crossings.md ran on the previous design. No plots are included yet.
+The table of every row, with the command that reproduces it, is in the README; all figures are from the schematic with estimated wire loads, from the sign-off run of this design (`signoff run signoff/groundclock.toml`, 36 us whole-circuit runs), and nothing is drawn or extracted yet. At typical the clock starts at 1.0006 MHz, falls to 0.989 MHz when the loop starts after its park and is at 0.9956 MHz when the run ends at 36 us, against 0.9825 MHz for 1/((R1 − R2) C2) of the same kit devices (rref bench). The loop has not settled to the 0.02% that the measurements require by the end of any run, so no row of the clock, supply, temperature and wake benches has a figure yet. The supply current, including the 100 nA bias, is 2.08 uA at typical and 2.87 uA at fast with clk loaded by one sky130_fd_sc_hd__buf_1 input and 20 fF (clock bench). The fast figure is taken with the untrimmed clock near 1.3 MHz, and a heavier clk load adds its C·vdd·f. The OTA meets its own rows at every corner except the 5 us start-up of its bias, the V-to-I meets its gain rows at every corner and misses its preset by 6.7% at slow and 1.62 V, and the chopping edges move the lock by 0.012% or less (chop bench). The block benches at the four corner crossings in doc/crossings.md ran on the previous design. No plots are included yet.

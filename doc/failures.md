@@ -160,3 +160,12 @@ With C1 at about 0.5 pF behind 5.5 MOhm (the same zero, twice the gain) the whol
 
 ## Phase generator: the gaps followed vdd
 The RC threshold inverters at L=1 switched late and slowly, so the p1 fraction moved by 0.99e-3 at typical and 1.65e-3 at slow between 1.8 V and either end of the supply (phase bench). At L=0.5, with the RC resistors from 500 to 560 um to keep the gap near 8 ns, it moves 0.72e-3 at typical, 1.41e-3 at slow and 0.33e-3 at fast for the same current. At r = 2 (−0.42 per unit of p1 fraction, −0.37 measured by doubling the RC) the slow figure is 0.052 to 0.059% of f against a 0.05% share of the supply budget (row p1_supply, pending). Gaps from ring taps are not built.
+
+## Reset: a short reset after power-up starts the clock far from lock
+After the supply comes up from 0 V, v_mid and C1, which hangs on it through the OTA's preset switches while park is high, charge slowly. At slow with a 100 ns supply ramp and the 100 nA bias they were at 0.545 V and 0.516 V 50 us after the ramp, against 0.786 V, and came within about 1 mV only about 150 us after it. Released 5 us after the ramp, the first clk edge came 86 us after release, v_sc ran up to the rail meanwhile, and 125 us after release the clock was still 9.5% below its settled frequency, which misses the wake row. At typical a release 8 us after the ramp gave no clk edge for 21 us, and with no reset pulse the clock rose from 0.1 MHz and was still 30% low 40 us after the supply came up. With reset held 200 us after the ramp at slow, as wake_powerup.sp holds it, every node that holds state was within 0.05 mV of the reset operating point at release, and the clock settled within 1% 23.5 us later. These power-up runs were made outside the committed benches and were not rerun for this note. Every committed bench starts from the operating point or holds reset for 200 us, so none showed it, and no document said how long to hold reset. The README and the datasheet now require rst_n low for at least 200 us once vdd is within 1.62 to 1.98 V. The circuit is unchanged.
+
+## Documents: the supply current named no clk load
+The output buffer draws C·vdd·f for whatever hangs on clk, but the idd figures (2.08 uA at typical, 2.87 uA at fast, clock bench) were given without the bench's load of one sky130_fd_sc_hd__buf_1 input and 20 fF, and the datasheet opened with "draws under 3 uA". About 0.5 pF more on clk takes typical past 3 uA. At fast, where the untrimmed clock runs near 1.3 MHz, one kit inverter input and 50 fF on clk gave 3.12 uA (a run outside the committed benches, not rerun for this note). The README and the datasheet now name the load beside the figures.
+
+## Documents: model_sigma was listed as not built while the circuit misses it
+The pending list gave model_sigma only as not built. The 30 fixed-seed ota samples at typical give σ(Vos) 1.86 mV, and the offset moves f by about 0.7% per mV (V_SC near 0.15 V), so the OTA alone gives about 1.3% against the 1% of the row, before the source pair's residue. The pending row and the README now say so, and the row stays open.
