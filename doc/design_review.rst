@@ -137,7 +137,7 @@ The plan was reviewed before design work by reviewers who had no part in it, a s
      - Serious
      - C3 = 2 C2 (r = 2, sensitivity about −0.42 per unit of p1 fraction) with RC gaps in gc_phase.
      - Open. The phase generator's threshold inverters are at L = 0.5, so the p1 fraction moves by at most 0.72e-3 at typical, 1.41e-3 at slow and 0.33e-3 at fast over the supply (phase bench, row p1_supply, pending at slow); gaps from ring taps are not built (gaps_from_ring).
-   * - D1
+   * - P1
      - No document gave the minimum reset after power-up, or the clk load behind idd.
      - Serious
      - The documents require rst_n low for 200 us once vdd is in range, and name the idd load.

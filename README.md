@@ -35,7 +35,7 @@ The design is carried over from a 0.18 um circuit at 0.77 V (Xiao et al., "Desig
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level leaves, the sequencer as kit cells from its synthesised gate netlist, estimated wire loads), from `signoff sim` runs of this design; nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low). Every run starts from the operating point with reset asserted, the state that a long reset reaches, and releases reset at 1 us. Each command below reproduces its rows at the three corners.
+Every figure below comes from the schematic (transistor-level leaves, the sequencer as kit cells from its synthesised gate netlist, estimated wire loads), from `signoff sim` runs of this design; nothing is drawn or extracted yet. Corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives high) and fast (ff, 1.98 V, 70 C, passives low). Every whole-circuit run in the table starts from the operating point with reset asserted, the state that a long reset reaches, and releases reset at 1 us. Each command below reproduces its rows at the three corners.
 
 | Row | Limit | Typical | Slow | Fast | Command |
 |---|---|---|---|---|---|
